@@ -1,0 +1,105 @@
+module mppt_ctrl (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic cmp,
+  input  logic vloc_low,
+  input  logic fix,
+  input  logic top,
+  input  logic bot,
+  output logic sample,
+  output logic strobe,
+  output logic chop,
+  output logic up,
+  output logic dn,
+  output logic coarse,
+  output logic skip_n,
+  output logic pgood
+);
+
+  // reset release synchroniser
+  logic arm;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      arm   <= 1'b0;
+      pgood <= 1'b0;
+    end else begin
+      arm   <= 1'b1;
+      pgood <= arm;
+    end
+
+  // step sequencer
+  logic [5:0] cycle;
+  logic       skipped;
+  logic       pump;
+  logic       rising;
+  logic       upward;
+  logic       turned;
+  logic       next_upward;
+  logic       end_short;
+
+  // A short step may only end when no cycle of it is skipped, and the strobe
+  // cycle's own skip is only known from vloc_low at the edge that starts it.
+  assign end_short = !skipped && skip_n && !vloc_low;
+
+  // skip_n leaves reset one edge early so that it follows vloc_low from the
+  // first cycle with pgood high
+  always_ff @(posedge clk or negedge arm)
+    if (!arm)
+      skip_n <= 1'b0;
+    else
+      skip_n <= !vloc_low;
+
+  always_ff @(posedge clk or negedge pgood)
+    if (!pgood) begin
+      cycle   <= 6'd0;
+      skipped <= 1'b0;
+      sample  <= 1'b1;
+      pump    <= 1'b0;
+      strobe  <= 1'b0;
+    end else begin
+      cycle   <= strobe ? 6'd0 : cycle + 6'd1;
+      skipped <= !strobe && (skipped || !skip_n);
+      sample  <= strobe;
+      pump    <= sample && !fix;
+      strobe  <= cycle[3:0] == 4'd14 && (cycle[5:4] == 2'b11 || end_short);
+    end
+
+  // up and dn only change one edge after the direction does
+  assign up = pump && upward;
+  assign dn = pump && !upward;
+
+  // direction and chopping
+  assign rising = cmp ^ chop;
+
+  always_comb
+    if (upward && top)
+      next_upward = 1'b0;
+    else if (!upward && bot)
+      next_upward = 1'b1;
+    else
+      next_upward = rising ? upward : !upward;
+
+  assign turned = strobe && (next_upward != upward);
+
+  logic reversed;
+
+  always_ff @(posedge clk or negedge pgood)
+    if (!pgood) begin
+      upward   <= 1'b1;
+      chop     <= 1'b0;
+      reversed <= 1'b0;
+      coarse   <= 1'b1;
+    end else begin
+      if (strobe) begin
+        upward <= next_upward;
+        chop   <= !chop;
+      end
+      if (turned) begin
+        reversed <= 1'b1;
+        if (reversed)
+          coarse <= 1'b0;
+      end
+    end
+
+endmodule
