@@ -1,0 +1,29 @@
+* alrtripler top level
+
+.subckt alrtripler pv vss vload vloc vctl range fix vctrl pgood
+
+* local supply
+xreplica pv vss vloc spa spr spb replica
+xstartup pv vss vloc init rpa rpr rpb spa spr spb startup
+xrgen vctl vss vref vctl init rpa rpr rpb rclk phase_gen
+
+* bias and supervision
+xbias vctl vss vbn vbp vref bias
+xsupervisor vctl vss vbn vref init rst_n vloc_low supervisor
+
+* power path
+xgen vctl vss vctrl range init pa pr pb clk phase_gen
+xstage pv vss vload vctl pa pr pb skip_n power_stage
+
+* climber
+xsampler vctl vss vload sample chop inp inn sampler
+xcomparator vctl vss vbn inp inn strobe cmp comparator
+xpump vctl vss vbn vbp up dn coarse rst_n fix vctrl top bot charge_pump
+xctrl clk rst_n cmp vloc_low fix top bot sample strobe chop up dn coarse skip_n pgood vctl vss mppt_ctrl
+
+* estimated wire loads of the long control nets
+cwclk clk vss 30f
+cwskip skip_n vss 30f
+cwrclk rclk vss 5f
+
+.ends alrtripler

@@ -1,0 +1,116 @@
+* two-phase-interleaved series-parallel tripler with bottom-plate charge reuse
+
+.subckt power_stage pv vss vload vdrv pa pr pb skip_n
+
+* half a charges in ph1 and transfers in ph3, half b the other way round
+xhalfa pv vss vload vhi chga tra trpa trpoa chgva trva c1ba c2ba power_stage_half
+xhalfb pv vss vload vhi chgb trb trpb trpob chgvb trvb c1bb c2bb power_stage_half
+
+* bottom-plate charge reuse in ph2
+* 40 pf of bottom plate through 100 ohm settles in 4 ns of the 20 ns ph2, from ron.csv
+xreuse1 c1ba gre c1bb vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=6 as=6 pd=20 ps=20
+xreuse2 c2ba gre c2bb vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=6 as=6 pd=20 ps=20
+
+* cycle skip
+xskipa pa skip_n naskip vdrv vss power_stage_nand
+xskipb pb skip_n nbskip vdrv vss power_stage_nand
+xskipr pr skip_n nrskip vdrv vss power_stage_nand
+
+* charge switches, s1 to s4, active high
+* s1, s3 and s5 gates swing to vload, because at vdrv an lvt switch with its source at pv
+* has only 0.7 v of drive and needs three times the width
+xchga1 naskip chga_1 vhi vss power_stage_inv wn=1 wp=2
+xchga2 chga_1 chga_2 vhi vss power_stage_inv wn=4 wp=8
+xchga3 chga_2 chga vhi vss power_stage_inv wn=10 wp=20
+xchgb1 nbskip chgb_1 vhi vss power_stage_inv wn=1 wp=2
+xchgb2 chgb_1 chgb_2 vhi vss power_stage_inv wn=4 wp=8
+xchgb3 chgb_2 chgb vhi vss power_stage_inv wn=10 wp=20
+
+* transfer switch s5, active high
+xtra1 nbskip tra_1 vhi vss power_stage_inv wn=1 wp=2
+xtra2 tra_1 tra_2 vhi vss power_stage_inv wn=3 wp=6
+xtra3 tra_2 tra vhi vss power_stage_inv wn=10 wp=20
+xtrb1 naskip trb_1 vhi vss power_stage_inv wn=1 wp=2
+xtrb2 trb_1 trb_2 vhi vss power_stage_inv wn=3 wp=6
+xtrb3 trb_2 trb vhi vss power_stage_inv wn=10 wp=20
+
+* middle switch s6, active low, on vdrv
+xtrpa1 nbskip trpa_1 vdrv vss power_stage_inv wn=3 wp=6
+xtrpa2 trpa_1 trpa vdrv vss power_stage_inv wn=16 wp=32
+xtrpb1 naskip trpb_1 vdrv vss power_stage_inv wn=3 wp=6
+xtrpb2 trpb_1 trpb vdrv vss power_stage_inv wn=16 wp=32
+
+* output switch s7, active low, off level at vload
+xtrpoa1 nbskip trpoa_1 vdrv vss power_stage_inv wn=1 wp=2
+xtrpoa2 trpoa_1 trpoa vhi vss power_stage_inv wn=6 wp=12
+xtrpob1 naskip trpob_1 vdrv vss power_stage_inv wn=1 wp=2
+xtrpob2 trpob_1 trpob vhi vss power_stage_inv wn=6 wp=12
+
+* start-up switches beside s1, s3 and s5, driven from vdrv
+* they run the stage while vload is still too low to drive the main ones
+xchgva1 naskip chgva_1 vdrv vss power_stage_inv wn=1 wp=2
+xchgva2 chgva_1 chgva_2 vdrv vss power_stage_inv wn=2 wp=4
+xchgva3 chgva_2 chgva vdrv vss power_stage_inv wn=10 wp=20
+xchgvb1 nbskip chgvb_1 vdrv vss power_stage_inv wn=1 wp=2
+xchgvb2 chgvb_1 chgvb_2 vdrv vss power_stage_inv wn=2 wp=4
+xchgvb3 chgvb_2 chgvb vdrv vss power_stage_inv wn=10 wp=20
+xtrva1 nbskip trva_1 vdrv vss power_stage_inv wn=1 wp=2
+xtrva2 trva_1 trva_2 vdrv vss power_stage_inv wn=2 wp=4
+xtrva3 trva_2 trva vdrv vss power_stage_inv wn=4 wp=8
+xtrvb1 naskip trvb_1 vdrv vss power_stage_inv wn=1 wp=2
+xtrvb2 trvb_1 trvb_2 vdrv vss power_stage_inv wn=2 wp=4
+xtrvb3 trvb_2 trvb vdrv vss power_stage_inv wn=4 wp=8
+
+* reuse switch drive
+xgre1 nrskip gre vdrv vss power_stage_inv wn=1 wp=2
+
+* gate-drive rail, vload behind 48 ohm
+* the resistor and 50 pf keep the drivers' spikes off vload and let the testbench
+* read the gate-drive current taken from vload
+xrhi vload vhi vss sky130_fd_pr__res_high_po w=10 l=1.5
+xhicap vss vhi vss vss sky130_fd_pr__nfet_01v8 w=625 l=10
+
+* input and output capacitors
+* cin 2.2 nf at 0.4 v, ss, 0 c, from moscap_nfet_01v8_lvt.csv
+xcin vss pv vss vss sky130_fd_pr__nfet_01v8_lvt w=41000 l=10 nf=45
+* cout 5.5 nf, strongly inverted at vload
+xcout vss vload vss vss sky130_fd_pr__nfet_01v8 w=69000 l=10 nf=75
+
+.ends power_stage
+
+.subckt power_stage_half pv vss vload vhi chg tr trp trpo chgv trv c1b c2b
+* flying capacitors, 4.0 nf each at 0.4 v, ss, 0 c, from moscap_nfet_01v8_lvt.csv
+* fingers keep each one inside the model's 1 mm width limit
+xc1 c1b c1t c1b c1b sky130_fd_pr__nfet_01v8_lvt w=74500 l=10 nf=80
+xc2 c2b c2t c2b c2b sky130_fd_pr__nfet_01v8_lvt w=74500 l=10 nf=80
+
+* charge, both capacitors across pv
+* s1, s3 11 ohm at vgs 0.86 v; s2, s4 14 ohm at vgs 1.2 v, from ron.csv
+xs1 pv chg c1t vss sky130_fd_pr__nfet_01v8_lvt w=250 l=0.15 ad=36 as=36 pd=260 ps=260
+xs2 c1b chgv vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=15 as=15 pd=105 ps=105
+xs3 pv chg c2t vss sky130_fd_pr__nfet_01v8_lvt w=250 l=0.15 ad=36 as=36 pd=260 ps=260
+xs4 c2b chgv vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=15 as=15 pd=105 ps=105
+
+* transfer, pv + c1 + c2 onto vload
+* s5 7 ohm at vgs 0.86 v; s6 16 ohm at vsg 1.0 v; s7 12 ohm at vsg 1.45 v
+xs5 pv tr c1b vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 ad=58 as=58 pd=410 ps=410
+xs6 c1t trp c2b c1t sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 ad=87 as=87 pd=610 ps=610
+xs7 c2t trpo vload vload sky130_fd_pr__pfet_01v8 w=400 l=0.15 ad=58 as=58 pd=410 ps=410
+
+* start-up switches, 100 ohm at vgs 0.7 v
+xs1v pv chgv c1t vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=15 as=15 pd=105 ps=105
+xs3v pv chgv c2t vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=15 as=15 pd=105 ps=105
+xs5v pv trv c1b vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=15 as=15 pd=105 ps=105
+.ends power_stage_half
+
+.subckt power_stage_inv in out vdd vss wn=1 wp=2
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15
+.ends power_stage_inv
+
+.subckt power_stage_nand a b out vdd vss
+xmpa out a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+xmpb out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+xmna out a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends power_stage_nand
