@@ -20,27 +20,27 @@ cpgood pgood 0 10f
 rfilter vload vfilter 100k
 cfilter vfilter 0 10p
 
-.save v(pv) v(vload) v(vloc) v(vfilter) v(vctrl) v(xdut.rst_n) i(vpv) i(vctlmeter)
+.save v(pv) v(vload) v(vloc) v(vfilter) v(vctrl) v(xdut.rst_n) vpv#branch vctlmeter#branch
 + @r.xdut.xstage.xrhi.rbody[i]
 
 .control
 set num_threads=1
-tran 10n 300u uic
+tran 10n 160u uic
 
 * settled figures over the last 20 us
-meas tran vload_v avg v(vload) from=280u to=300u
-meas tran pv_v avg v(pv) from=280u to=300u
-meas tran vloc_v avg v(vloc) from=280u to=300u
-meas tran vctrl_v avg v(vctrl) from=280u to=300u
+meas tran vload_v avg v(vload) from=140u to=160u
+meas tran pv_v avg v(pv) from=140u to=160u
+meas tran vloc_v avg v(vloc) from=140u to=160u
+meas tran vctrl_v avg v(vctrl) from=140u to=160u
 let pload_w = v(vload)*v(vload)/1.5k
-let ppv_w = v(pv)*i(vpv)
-let pctl_w = v(vctl)*i(vctlmeter)
+let ppv_w = v(pv)*vpv#branch
+let pctl_w = v(vctl)*vctlmeter#branch
 * gate drive taken from vload through the vhi resistor
 let pdrive_w = abs(v(vload)*@r.xdut.xstage.xrhi.rbody[i])
-meas tran pload avg pload_w from=280u to=300u
-meas tran ppv avg ppv_w from=280u to=300u
-meas tran pctl avg pctl_w from=280u to=300u
-meas tran pdrive avg pdrive_w from=280u to=300u
+meas tran pload avg pload_w from=140u to=160u
+meas tran ppv avg ppv_w from=140u to=160u
+meas tran pctl avg pctl_w from=140u to=160u
+meas tran pdrive avg pdrive_w from=140u to=160u
 let pv_uw = ppv*1e6
 let efficiency_pct = 100*pload/ppv
 let control_uw = (pctl+pdrive)*1e6
@@ -49,9 +49,9 @@ let drive_from_vload_uw = pdrive*1e6
 * reset release, then settling into a 1% band of the settled load voltage
 let rst_high = v(xdut.rst_n) gt 0.5*v(vloc)
 meas tran trelease when rst_high=0.5 rise=1
-meas tran tlow when v(vfilter)=$&vload_v*0.99 cross=last
-meas tran thigh when v(vfilter)=$&vload_v*1.01 cross=last
-let settle_us = 1e6*(max(tlow,thigh)-trelease)
+let band_error = abs(v(vfilter) - vload_v) - 0.01*vload_v
+meas tran tsettled when band_error=0 cross=last
+let settle_us = 1e6*(tsettled - trelease)
 let release_us = 1e6*trelease
 
 * local supply and resets after the first release

@@ -166,7 +166,10 @@ def constant_bits(literal, line):
     digits = match.group(3).replace("_", "")
     if re.search(r"[xXzZ?]", digits):
         raise NetlistError(f"verilog line {line}: undefined constant {literal}")
-    value = int(digits, base)
+    try:
+        value = int(digits, base)
+    except ValueError:
+        raise NetlistError(f"verilog line {line}: bad digit in constant {literal}") from None
     if value >> width:
         raise NetlistError(f"verilog line {line}: constant {literal} wider than its size")
     return [("const", (value >> bit) & 1) for bit in reversed(range(width))]
@@ -457,10 +460,10 @@ def convert(verilog_text, kit_text, liberty_text, header):
     if ties:
         tie_pins = {"LO": ("const", 0), "HI": ("const", 1)}
         tie_pins = {pin: item for pin, item in tie_pins.items() if item[1] in ties}
-        lines.append(instance_line("tie", TIE_CELL, tie_pins, 0))
-        used.add(TIE_CELL)
         if TIE_CELL not in directions:
             raise NetlistError(f"liberty has no pins for {TIE_CELL}")
+        lines.append(instance_line("tie", TIE_CELL, tie_pins, 0))
+        used.add(TIE_CELL)
 
     # one driver on every net that is used
     drivers = {}

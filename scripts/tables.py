@@ -192,6 +192,8 @@ def read_dc(path):
     data = [list(map(float, row.split())) for row in rows[1:] if row.strip()]
     if not data:
         raise RuntimeError(f"{path} holds no points")
+    if any(len(row) != len(names) for row in data):
+        raise RuntimeError(f"{path} has rows that do not match its {len(names)} columns")
     return {name: [row[i] for row in data] for i, name in enumerate(names)}
 
 

@@ -284,7 +284,6 @@ def test_garbled_verilog_fails(small, kit, old, new, message):
         convert(edit(small, old, new), kit)
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError, reason="a binary constant with a digit 2 raises ValueError from int(), not NetlistError")
 def test_bad_constant_digit_fails(small, kit):
     with pytest.raises(NetlistError):
         convert(edit(small, "    .B(q)\n", "    .B(1'b2)\n"), kit)
@@ -343,7 +342,6 @@ def test_tie_cell_missing_from_liberty_with_both_constants_fails(kit):
         convert(text, kit, liberty)
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError, reason="with one constant the tie cell lookup raises KeyError before the liberty check")
 def test_tie_cell_missing_from_liberty_with_one_constant_fails(kit):
     text = module("  sky130_fd_sc_hd__inv_1 g1 (.A(1'b1), .Y(y));\n", ports="y", declarations="  output y;\n")
     liberty = edit(kit.liberty, f'cell ("{TIE}")', 'cell ("nokit__conb_1")')

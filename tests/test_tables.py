@@ -87,11 +87,10 @@ def test_read_dc_missing_file_fails(tmp_path):
 def test_read_dc_garbled_fails(tmp_path, text):
     path = tmp_path / "dc.txt"
     path.write_text(text)
-    with pytest.raises((ValueError, IndexError)):
+    with pytest.raises((ValueError, IndexError, RuntimeError)):
         tables.read_dc(path)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason="read_dc keeps rows with more values than the header names and drops the extra")
 def test_read_dc_extra_column_fails(tmp_path):
     path = tmp_path / "dc.txt"
     path.write_text(" v-sweep v(a)\n 0.0 1.0 2.0\n 0.1 1.1 2.1\n")
