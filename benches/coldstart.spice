@@ -27,7 +27,8 @@ meas tran tup when v(vloc)=1.0 rise=1
 let vloc_up_us = tup*1e6
 
 * resets after the first release
-let rst_high = v(xdut.rst_n) gt 0.5*v(vloc)
+* rst_n counts as high above half of vloc, once vloc is above 0.7 v
+let rst_high = (v(xdut.rst_n) gt 0.5*v(vloc)) * (v(vloc) gt 0.7)
 meas tran trelease when rst_high=0.5 rise=1
 let n = length(time)
 let after = time gt trelease

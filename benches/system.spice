@@ -34,7 +34,7 @@ meas tran vloc_v avg v(vloc) from=140u to=160u
 meas tran vctrl_v avg v(vctrl) from=140u to=160u
 let pload_w = v(vload)*v(vload)/1.5k
 let ppv_w = v(pv)*vpv#branch
-let pctl_w = v(vctl)*vctlmeter#branch
+let pctl_w = v(vloc)*vctlmeter#branch
 * gate drive taken from vload through the vhi resistor
 let pdrive_w = abs(v(vload)*@r.xdut.xstage.xrhi.rbody[i])
 meas tran pload avg pload_w from=140u to=160u
@@ -47,7 +47,8 @@ let control_uw = (pctl+pdrive)*1e6
 let drive_from_vload_uw = pdrive*1e6
 
 * reset release, then settling into a 1% band of the settled load voltage
-let rst_high = v(xdut.rst_n) gt 0.5*v(vloc)
+* rst_n counts as high above half of vloc, once vloc is above 0.7 v
+let rst_high = (v(xdut.rst_n) gt 0.5*v(vloc)) * (v(vloc) gt 0.7)
 meas tran trelease when rst_high=0.5 rise=1
 let band_error = abs(v(vfilter) - vload_v) - 0.01*vload_v
 meas tran tsettled when band_error=0 cross=last

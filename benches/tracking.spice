@@ -13,10 +13,11 @@ rrange vloc range 10k
 vfixdrive fixdrive 0 pwl(0 1.2 240u 1.2 240.01u 0)
 rfix fixdrive fix 10k
 
-* vctrl forced through 10 kohm while fix is high, from high to low frequency
+* vctrl forced through 10 kohm while fix is high, once vloc is up, from high to low
+* frequency
 * the last point sits well below the maximum, so that a climber which never moves
 * cannot pass
-vforce force 0 pwl(0 0.80
+vforce force 0 pwl(0 0 40u 0 40.01u 0.80
 + 65u 0.80 65.01u 0.70 90u 0.70 90.01u 0.62 115u 0.62 115.01u 0.55
 + 140u 0.55 140.01u 0.48 165u 0.48 165.01u 0.41 190u 0.41 190.01u 0.33
 + 215u 0.33 215.01u 0.25 240u 0.25)
@@ -27,7 +28,7 @@ xdut pv 0 vload vloc vctl range fix vctrl pgood alrtripler
 rload vload 0 1.5k
 cpgood pgood 0 10f
 
-.save v(vload) v(vloc) v(vctrl) v(pv)
+.save v(vload) v(vloc) v(vctrl) v(pv) v(xdut.rst_n)
 
 .control
 set num_threads=1
@@ -59,10 +60,22 @@ meas tran vctrl_end avg v(vctrl) from=310u to=330u
 let ratio_pct = 100*settled/best
 let sweep_end_pct = 100*point8/best
 
+* local supply and resets after the first release
+* rst_n counts as high above half of vloc, once vloc is above 0.7 v
+let rst_high = (v(xdut.rst_n) gt 0.5*v(vloc)) * (v(vloc) gt 0.7)
+meas tran trelease when rst_high=0.5 rise=1
+let n = length(time)
+let after = time gt trelease
+let vloc_min = vecmin(v(vloc) + 10*(1 - after))
+let steps = rst_high[1,n-1] - rst_high[0,n-2]
+let rst_falls = mean((steps lt 0)*after[1,n-1])*(n-1)
+
 echo "ratio_pct = $&ratio_pct"
 echo "best_v = $&best"
 echo "settled_v = $&settled"
 echo "sweep_end_pct = $&sweep_end_pct"
 echo "vctrl_end_v = $&vctrl_end"
+echo "vloc_min_v = $&vloc_min"
+echo "rst_falls = $&rst_falls"
 .endc
 .end

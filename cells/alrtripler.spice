@@ -12,7 +12,9 @@ xbias vctl vss vbn vbp vref bias
 xsupervisor vctl vss vbn vref init rst_n vloc_low supervisor
 
 * power path
-xgen vctl vss vctrl range init pa pr pb clk phase_gen
+* the main generator waits for rst_n, so that it does not load vloc while the replica
+* is still bringing it up
+xgen vctl vss vctrl range rst_n pa pr pb clk phase_gen
 xstage pv vss vload vctl pa pr pb skip_n power_stage
 
 * climber

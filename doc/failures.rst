@@ -21,8 +21,14 @@ Power stage
 Flying capacitors rejected by the model
    A single 74,500 um wide MOS capacitor is outside the model's 1 mm width limit. The capacitors are split into 80 fingers.
 
-Deep n-well junctions stalled the simulator
-   With the deep n-wells biased from VLOAD through 1 MOhm, they sat near 0 V at start-up and the 0.76 mm2 well junctions were forward biased. ngspice then took minutes per microsecond. The wells are now biased from vhi through 200 kOhm, which keeps the junctions reversed once the control domain is up.
+Gate drive rail sagged to 1.0 V
+   The first gate-drive rail for S1, S3, S5 and S7 was max(VLOAD, VCTL) from two cross-coupled pfets. In steady state VLOAD and VCTL differ by less than a threshold, so neither pfet conducted, the rail fell to 1.0 V and the stage gave 0.92 V at 55% efficiency. The rail is now VLOAD behind 48 Ohm, and small start-up switches beside S1, S3 and S5, driven from VCTL, run the stage until VLOAD can drive the main ones.
+
+Stage never started
+   With the rail on VLOAD, the charge-phase ground switches S2 and S4 were driven from that rail too, so at 0 V nothing charged the flying capacitors. S2 and S4 are now driven from VCTL, where 1.2 V of gate drive is ample for a switch to ground.
+
+Deep n-well junction diodes stalled the simulator
+   With the kit's pw2dn and ps2dn junctions of 0.76 mm2 on each flying capacitor, ngspice took minutes per microsecond, whether the wells were biased through a resistor or a diode-connected pfet, and whether forward biased or not. Raising chgtol to 3e-13 cured it, but then the phase generator's latches flipped unseen again at 1.5 V. The well junctions are left out of the schematic for now and listed in signoff/pending.
 
 Bias and supervisor
 -------------------
@@ -56,6 +62,9 @@ Pump mirrors could not run from the bias
 
 Local supply and start-up
 -------------------------
+
+VLOC stalled at 0.76 V with VCTRL held high
+   The main phase generator was released by init at VLOC = 0.6 V. With VCTRL forced to 0.8 V (the tracking testbench's first point) it ran at full speed and drew more than the replica could give at that level, so VLOC stopped at 0.76 V and rst_n never rose. The main generator is now released by rst_n, since the power stage is held off by skip_n until then anyway.
 
 MOS capacitors wired as junctions
    The first replica had its capacitors' top plates on the drain pin, so VLOC stayed at 0 V. The gate is now the top plate.
