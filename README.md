@@ -26,13 +26,21 @@ Every figure below is from the schematic (no block is drawn yet) with the bench 
 
 | Row | Limit | Corner | Value | Source | Run | CPU |
 |---|---|---|---|---|---|---|
-| function_tt, load_voltage (system.vload_v) | >= 1.10 V | tt | see below | schematic | system, tt, sun 1.0 | see below |
+| function_tt, load_voltage (system.vload_v) | >= 1.10 V | tt | 1.407 V | schematic | system, tt, sun 1.0 | about 30 min for 160 us |
+| settle_time (system.settle_us) | <= 400 us | tt | 111 us | schematic | system, tt, sun 1.0 | same run |
+| efficiency (system.efficiency_pct) | >= 50% | tt | 94.6% | schematic, no well junctions | system, tt, sun 1.0 | same run |
+| control_power (system.control_uw) | <= 120 uW | tt | 44.4 uW (17.3 uW of it gate drive from VLOAD) | schematic | system, tt, sun 1.0 | same run |
+| load_voltage (system.vload_v) | >= 1.10 V | ss_cold, ff_hot | 0 V, the IP does not start | schematic | system, ss_cold and ff_hot | |
+| cold_start (coldstart.vloc_up_us) | <= 200 us | tt | 46.6 us | schematic | coldstart, tt, sun 0.5 | |
+| cold_start (coldstart.vloc_up_us) | <= 200 us | ss_cold, ff_hot | VLOC stays below 1.0 V | schematic | coldstart, ss_cold and ff_hot, sun 0.5 | |
 | clock_low_min (clockspan.low_fmin_khz) | <= 225 kHz | tt, 1.0 / 1.5 V | 99.0 / 188.3 kHz | schematic | clockspan, tt | 81 s a run |
 | clock_low_max (clockspan.low_fmax_khz) | >= 800 kHz | tt, 1.0 / 1.5 V | 1651 / 1403 kHz | schematic | clockspan, tt | 81 s a run |
 | clock_high_min (clockspan.high_fmin_mhz) | <= 0.8 MHz | tt, 1.0 / 1.5 V | 0.333 / 0.692 MHz | schematic | clockspan, tt | 81 s a run |
 | clock_high_max (clockspan.high_fmax_mhz) | >= 2.6 MHz | tt, 1.0 / 1.5 V | 3.36 / 4.06 MHz | schematic | clockspan, tt | 81 s a run |
 | clock rows | as above | ss_cold, 1.0 V | no oscillation | schematic | clockspan, ss_cold | |
 | bias_start (biasstart.start_us) | <= 20 us | all, ramps 2 and 200 us | 0 to 0.21 us | schematic | biasstart, every corner | about 3 s a run |
+
+In the tt system run PV sits at 0.512 V and draws 1396 uW, VLOC settles at 1.40 V, rst_n is released at 27 us, VLOC never falls below 0.98 V afterwards and rst_n never falls again. The efficiency is optimistic because the deep n-well junctions of the flying capacitors are not yet in the schematic. The CPU times are from the CI run on 8 cores, with eight simulations sharing them; the whole IP runs at about 7.7 s of CPU per simulated microsecond, against the 1.2 s/us that the plan allows.
 
 The clock rows are measured with VCTRL at 0.2 and 0.9 V, the span that the charge pump's end detectors allow. Rows that are not met, and parts that are not built yet, are listed in signoff/pending, which CI prints.
 
