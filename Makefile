@@ -1,21 +1,33 @@
 # alrtripler build, benches and checks
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/alrtripler.toml
 CONTROLLER := build/rtl/mppt_ctrl.spice
+COSIM := build/rtl/mppt_ctrl_cosim.spice
 
-.PHONY: all controller system test logic signoff pending tables cell clean
+.PHONY: all controller system test logic signoff pending tables cell timesteps clean
 
 all: controller
 
-controller: $(CONTROLLER)
+# python packages in a venv of the build, on top of the system's
+$(VENV)/ready: scripts/requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet -r scripts/requirements.txt
+	touch $@
 
-$(CONTROLLER): rtl/mppt_ctrl.sv scripts/netlist_ctrl.py
+controller: $(CONTROLLER) $(COSIM)
+
+$(CONTROLLER): rtl/mppt_ctrl.sv scripts/netlist_ctrl.py $(VENV)/ready
 	$(PYTHON) scripts/netlist_ctrl.py
+
+# co-simulation view for the whole-IP runs: Icarus image and its spice wrapper
+$(COSIM): $(CONTROLLER) scripts/cosim_ctrl.py
+	$(PYTHON) scripts/cosim_ctrl.py
 
 # main job: the whole IP from 0 V at 100% AM1, typical corner
 system: controller
-	signoff sim $(CONFIG) system --corner tt
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim $(CONFIG) system --corner tt
 
 test: controller
 	$(PYTHON) -m pytest -q tests
@@ -26,16 +38,20 @@ logic:
 	vvp -n build/logic/tb_mppt_ctrl
 
 signoff: controller
-	signoff run $(CONFIG)
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run $(CONFIG)
 
 pending:
 	@cat signoff/pending
 
+# coldstart deck at three maximum time steps at each corner, recorded under runs/
+timesteps: controller
+	PATH="$(abspath $(VENV))/bin:$$PATH" $(PYTHON) scripts/timesteps.py
+
 # generated sources, committed with their generators
-tables:
+tables: $(VENV)/ready
 	$(PYTHON) scripts/tables.py
 
-cell:
+cell: $(VENV)/ready
 	$(PYTHON) scripts/fit_pv_cell.py
 
 clean:

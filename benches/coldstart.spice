@@ -1,7 +1,11 @@
 alrtripler cold start from 0 v on the bench cell into 1.5 kohm
 
-* bench cell
-xcell cell 0 pv_cell sun={sun}
+* controller logic, co-simulated from its synthesised netlist
+.model mppt_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mppt_ctrl.vvp"] delay=100p
+
+* bench cell, light stepped in at 0 or ramped over rise seconds
+.param rise=0
+xcell cell 0 pv_cell sun={sun} rise={rise}
 vpv cell pv 0
 
 * control domain tied to the local supply through the current meter
@@ -13,37 +17,26 @@ rrangelow range 0 {sun > 0.3 ? 1t : 10k}
 rfix fix 0 10k
 
 xdut pv 0 vload vloc vctl range fix vctrl pgood alrtripler
-rload vload 0 1.5k
+vloadmeter vload load 0
+rload load 0 1.5k
 cpgood pgood 0 10f
 
-.save v(pv) v(vload) v(vloc) v(xdut.rst_n)
+.save v(pv) i(vpv) v(vload) i(vloadmeter) v(vloc) i(vctlmeter) v(vctrl)
++ v(xdut.rst_n) v(xdut.clk) v(xdut.strobe) v(xdut.cmp) v(xdut.chop)
++ v(xdut.xsampler.live) v(xdut.xsampler.held)
+
+* tmax is the largest time step, varied outside ci to show that start-up does not hang on it
+.param tstop={rise > 0 ? rise + 100u : 200u} tmax=10n
+.csparam tstop={tstop} tmax={tmax}
 
 .control
 set num_threads=1
-tran 10n 150u uic
-
-* local supply up
-meas tran tup when v(vloc)=1.0 rise=1
-let vloc_up_us = tup*1e6
-
-* resets after the first release
-* rst_n counts as high above half of vloc, once vloc is above 0.7 v
-let rst_high = (v(xdut.rst_n) gt 0.5*v(vloc)) * (v(vloc) gt 0.7)
-meas tran trelease when rst_high=0.5 rise=1
-let n = length(time)
-let after = time gt trelease
-let vloc_min = vecmin(v(vloc) + 10*(1 - after))
-let steps = rst_high[1,n-1] - rst_high[0,n-2]
-let rst_falls = mean((steps lt 0)*after[1,n-1])*(n-1)
-let release_us = trelease*1e6
-meas tran vload_end avg v(vload) from=140u to=150u
-meas tran pv_end avg v(pv) from=140u to=150u
-
-echo "vloc_up_us = $&vloc_up_us"
-echo "release_us = $&release_us"
-echo "vloc_min_v = $&vloc_min"
-echo "rst_falls = $&rst_falls"
-echo "vload_end_v = $&vload_end"
-echo "pv_end_v = $&pv_end"
+set xtrtol=7
+tran $&tmax $&tstop 0 $&tmax uic
+set wr_singlescale
+set wr_vecnames
+wrdata wholeip.txt v(pv) i(vpv) v(vload) i(vloadmeter) v(vloc) i(vctlmeter) v(vctrl)
++ v(xdut.rst_n) v(xdut.clk) v(xdut.strobe) v(xdut.cmp) v(xdut.chop)
++ v(xdut.xsampler.live) v(xdut.xsampler.held)
 .endc
 .end

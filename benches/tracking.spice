@@ -1,81 +1,58 @@
 alrtripler tracking: fixed-frequency sweep of the high range, then the climber released from its low end
 
+* controller logic, co-simulated from its synthesised netlist
+.model mppt_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mppt_ctrl.vvp"] delay=100p
+
 * bench cell
 xcell cell 0 pv_cell sun={sun}
 vpv cell pv 0
 
 * control domain tied to the local supply through the current meter
 vctlmeter vloc vctl 0
-
 rrange vloc range 10k
 
-* fix held high through the sweep, released at 240 us
-vfixdrive fixdrive 0 pwl(0 1.2 240u 1.2 240.01u 0)
-rfix fixdrive fix 10k
+* sweep timing: eight points of tpoint each from tsweep, then the climber runs for tclimb
+.param tsweep=50u tpoint=20u tclimb=420u
+.param trelease={tsweep + 8*tpoint} tstop={trelease + tclimb}
+.csparam tsweep={tsweep} tpoint={tpoint} trelease={trelease} tstop={tstop}
 
-* vctrl forced through 10 kohm while fix is high, once vloc is up, from high to low
-* frequency
-* the last point sits well below the maximum, so that a climber which never moves
-* cannot pass
-vforce force 0 pwl(0 0 40u 0 40.01u 0.80
-+ 65u 0.80 65.01u 0.70 90u 0.70 90.01u 0.62 115u 0.62 115.01u 0.55
-+ 140u 0.55 140.01u 0.48 165u 0.48 165.01u 0.41 190u 0.41 190.01u 0.33
-+ 215u 0.33 215.01u 0.25 240u 0.25)
-sforce force vctrl fixdrive 0 tester_switch
-.model tester_switch sw(vt=0.6 vh=0.1 ron=10k roff=1t)
+* tester relay: fix held at the local supply's level by an inverter on vloc, and vctrl forced
+* through 10 kohm and a pass transistor, both until trelease
+vrelease release 0 pwl(0 0 {trelease} 0 {trelease + 2n} 1.8)
+xfixp fix release vloc vloc sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xfixn fix release 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+vrelay relay 0 pwl(0 1.8 {trelease} 1.8 {trelease + 2n} 0)
+vforce force 0 pwl(0 0.85
++ {tsweep + 1*tpoint} 0.85 {tsweep + 1*tpoint + 10n} 0.764
++ {tsweep + 2*tpoint} 0.764 {tsweep + 2*tpoint + 10n} 0.679
++ {tsweep + 3*tpoint} 0.679 {tsweep + 3*tpoint + 10n} 0.593
++ {tsweep + 4*tpoint} 0.593 {tsweep + 4*tpoint + 10n} 0.507
++ {tsweep + 5*tpoint} 0.507 {tsweep + 5*tpoint + 10n} 0.421
++ {tsweep + 6*tpoint} 0.421 {tsweep + 6*tpoint + 10n} 0.336
++ {tsweep + 7*tpoint} 0.336 {tsweep + 7*tpoint + 10n} 0.25)
+rforce force forced 10k
+xrelay forced relay vctrl 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15
 
 xdut pv 0 vload vloc vctl range fix vctrl pgood alrtripler
-rload vload 0 1.5k
+vloadmeter vload load 0
+rload load 0 1.5k
 cpgood pgood 0 10f
 
-.save v(vload) v(vloc) v(vctrl) v(pv) v(xdut.rst_n)
+.save v(pv) i(vpv) v(vload) i(vloadmeter) v(vloc) i(vctlmeter) v(vctrl)
++ v(xdut.rst_n) v(xdut.clk) v(xdut.strobe) v(xdut.cmp) v(xdut.chop)
++ v(xdut.xsampler.live) v(xdut.xsampler.held)
 
 .control
 set num_threads=1
-tran 10n 330u uic
-
-* load voltage over the last 10 us of each fixed point
-meas tran point1 avg v(vload) from=55u to=65u
-meas tran point2 avg v(vload) from=80u to=90u
-meas tran point3 avg v(vload) from=105u to=115u
-meas tran point4 avg v(vload) from=130u to=140u
-meas tran point5 avg v(vload) from=155u to=165u
-meas tran point6 avg v(vload) from=180u to=190u
-meas tran point7 avg v(vload) from=205u to=215u
-meas tran point8 avg v(vload) from=230u to=240u
-let points = vector(8)
-let points[0] = point1
-let points[1] = point2
-let points[2] = point3
-let points[3] = point4
-let points[4] = point5
-let points[5] = point6
-let points[6] = point7
-let points[7] = point8
-let best = vecmax(points)
-
-* settled by the climber
-meas tran settled avg v(vload) from=310u to=330u
-meas tran vctrl_end avg v(vctrl) from=310u to=330u
-let ratio_pct = 100*settled/best
-let sweep_end_pct = 100*point8/best
-
-* local supply and resets after the first release
-* rst_n counts as high above half of vloc, once vloc is above 0.7 v
-let rst_high = (v(xdut.rst_n) gt 0.5*v(vloc)) * (v(vloc) gt 0.7)
-meas tran trelease when rst_high=0.5 rise=1
-let n = length(time)
-let after = time gt trelease
-let vloc_min = vecmin(v(vloc) + 10*(1 - after))
-let steps = rst_high[1,n-1] - rst_high[0,n-2]
-let rst_falls = mean((steps lt 0)*after[1,n-1])*(n-1)
-
-echo "ratio_pct = $&ratio_pct"
-echo "best_v = $&best"
-echo "settled_v = $&settled"
-echo "sweep_end_pct = $&sweep_end_pct"
-echo "vctrl_end_v = $&vctrl_end"
-echo "vloc_min_v = $&vloc_min"
-echo "rst_falls = $&rst_falls"
+set xtrtol=7
+tran 10n $&tstop uic
+set wr_singlescale
+set wr_vecnames
+wrdata wholeip.txt v(pv) i(vpv) v(vload) i(vloadmeter) v(vloc) i(vctlmeter) v(vctrl)
++ v(xdut.rst_n) v(xdut.clk) v(xdut.strobe) v(xdut.cmp) v(xdut.chop)
++ v(xdut.xsampler.live) v(xdut.xsampler.held)
+echo "tsweep = $&tsweep"
+echo "tpoint = $&tpoint"
+echo "trelease = $&trelease"
 .endc
 .end

@@ -15,13 +15,13 @@ xsupervisor vctl vss vbn vref init rst_n vloc_low supervisor
 * the main generator waits for rst_n, so that it does not load vloc while the replica
 * is still bringing it up
 xgen vctl vss vctrl range rst_n pa pr pb clk phase_gen
-xstage pv vss vload vctl pa pr pb skip_n power_stage
+xstage pv vss vload vctl pa pr pb skip_n vbn vref vload_high power_stage
 
 * climber
 xsampler vctl vss vload sample chop inp inn sampler
 xcomparator vctl vss vbn inp inn strobe cmp comparator
 xpump vctl vss vbn vbp up dn coarse rst_n fix vctrl top bot charge_pump
-xctrl clk rst_n cmp vloc_low fix top bot sample strobe chop up dn coarse skip_n pgood vctl vss mppt_ctrl
+xctrl clk rst_n cmp vloc_low vload_high fix top bot sample strobe chop up dn coarse skip_n pgood vctl vss mppt_ctrl_cosim
 
 * estimated wire loads of the long control nets
 cwclk clk vss 30f

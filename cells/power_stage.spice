@@ -1,6 +1,6 @@
 * two-phase-interleaved series-parallel tripler with bottom-plate charge reuse
 
-.subckt power_stage pv vss vload vdrv pa pr pb skip_n
+.subckt power_stage pv vss vload vdrv pa pr pb skip_n vbn vref vload_high
 
 * half a charges in ph1 and transfers in ph3, half b the other way round
 xhalfa pv vss vload vhi chga tra trpa trpoa chgva trva c1ba c2ba power_stage_half
@@ -70,6 +70,11 @@ xgre1 nrskip gre vdrv vss power_stage_inv wn=1 wp=2
 xrhi vload vhi vss sky130_fd_pr__res_high_po w=10 l=1.5
 xhicap vss vhi vss vss sky130_fd_pr__nfet_01v8 w=625 l=10
 
+* load-rail limit, trips near 1.65 v
+* the controller skips cycles while it is high, so no device on vload sees more than 1.95 v
+* with the load removed
+xlimit vdrv vss vload vbn vref vload_high power_stage_limit
+
 * input and output capacitors
 * cin 2.2 nf at 0.4 v, ss, 0 c, from moscap_nfet_01v8_lvt.csv
 xcin vss pv vss vss sky130_fd_pr__nfet_01v8_lvt w=41000 l=10 nf=45
@@ -78,11 +83,29 @@ xcout vss vload vss vss sky130_fd_pr__nfet_01v8 w=69000 l=10 nf=75
 
 .ends power_stage
 
+.subckt power_stage_limit vdd vss vload vbn vref high
+* 4 mohm divider, 0.3 of vload against the 0.5 v reference
+xrtop vload tap vss sky130_fd_pr__res_high_po w=0.35 l=2790
+xrbot tap vss vss sky130_fd_pr__res_high_po w=0.35 l=1210
+xmtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
+xmref ref_d vref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xmtap out tap tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+xmlref ref_d ref_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+xmlout out ref_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+* out falls as vload rises through the trip
+xmip high out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
+xmin high out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+.ends power_stage_limit
+
 .subckt power_stage_half pv vss vload vhi chg tr trp trpo chgv trv c1b c2b
 * flying capacitors, 4.0 nf each at 0.4 v, ss, 0 c, from moscap_nfet_01v8_lvt.csv
 * fingers keep each one inside the model's 1 mm width limit
 xc1 c1b c1t c1b c1b sky130_fd_pr__nfet_01v8_lvt w=74500 l=10 nf=80
 xc2 c2b c2t c2b c2b sky130_fd_pr__nfet_01v8_lvt w=74500 l=10 nf=80
+
+* deep n-wells, each held near vload through 4 mohm, so it follows its bottom plate
+xw1 c1b c1w vss vload power_stage_well
+xw2 c2b c2w vss vload power_stage_well
 
 * charge, both capacitors across pv
 * s1, s3 11 ohm at vgs 0.86 v; s2, s4 14 ohm at vgs 1.2 v, from ron.csv
@@ -102,6 +125,17 @@ xs1v pv chgv c1t vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=15 as=15 pd=105
 xs3v pv chgv c2t vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=15 as=15 pd=105 ps=105
 xs5v pv trv c1b vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=15 as=15 pd=105 ps=105
 .ends power_stage_half
+
+* estimated parasitic: the p-well to deep n-well and deep n-well to substrate junctions of one
+* flying capacitor, 0.80 mm2 and 3.6 mm of edge, as capacitors from the kit's junction models
+* (pw2dn, ps2dn) at 0.8 v and 1.3 v of reverse bias, with the corner's junction capacitance.
+* the kit's diodes on this area stalled ngspice
+.subckt power_stage_well pwell dnw vss bias
+.param area=0.80e-6 edge=3.6e-3
+cpw pwell dnw {sw_pw_dnw_cj*area/pow(1 + 0.8/0.58758, 0.33982) + 3.743e-10*sw_func_pw_dnw_cj*edge/pow(1 + 0.8/0.5348, 0.23357)}
+cdn dnw vss {sw_dnw_sub_cj*area/pow(1 + 1.3/0.5348, 0.49) + 8.1664e-10*sw_func_dnw_sub_cj*edge/pow(1 + 1.3/0.5348, 0.20024)}
+xrbias bias dnw vss sky130_fd_pr__res_high_po w=0.35 l=4000
+.ends power_stage_well
 
 .subckt power_stage_inv in out vdd vss wn=1 wp=2
 xmp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35

@@ -3,6 +3,7 @@ module mppt_ctrl (
   input  logic rst_n,
   input  logic cmp,
   input  logic vloc_low,
+  input  logic vload_high,
   input  logic fix,
   input  logic top,
   input  logic bot,
@@ -37,18 +38,22 @@ module mppt_ctrl (
   logic       turned;
   logic       next_upward;
   logic       end_short;
+  logic       hold_off;
+
+  // a cycle is skipped while the local supply is low or the load rail is at its limit
+  assign hold_off = vloc_low || vload_high;
 
   // A short step may only end when no cycle of it is skipped, and the strobe
-  // cycle's own skip is only known from vloc_low at the edge that starts it.
-  assign end_short = !skipped && skip_n && !vloc_low;
+  // cycle's own skip is only known from hold_off at the edge that starts it.
+  assign end_short = !skipped && skip_n && !hold_off;
 
-  // skip_n leaves reset one edge early so that it follows vloc_low from the
+  // skip_n leaves reset one edge early so that it follows hold_off from the
   // first cycle with pgood high
   always_ff @(posedge clk or negedge arm)
     if (!arm)
       skip_n <= 1'b0;
     else
-      skip_n <= !vloc_low;
+      skip_n <= !hold_off;
 
   always_ff @(posedge clk or negedge pgood)
     if (!pgood) begin

@@ -6,13 +6,14 @@ module tb_mppt_ctrl;
   logic rst_n;
   logic cmp = 1'b0;
   logic vloc_low = 1'b0;
+  logic vload_high = 1'b0;
   logic fix = 1'b0;
   logic top = 1'b0;
   logic bot = 1'b0;
   wire  sample, strobe, chop, up, dn, coarse, skip_n, pgood;
 
   mppt_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .cmp(cmp), .vloc_low(vloc_low), .fix(fix), .top(top), .bot(bot),
+    .clk(clk), .rst_n(rst_n), .cmp(cmp), .vloc_low(vloc_low), .vload_high(vload_high), .fix(fix), .top(top), .bot(bot),
     .sample(sample), .strobe(strobe), .chop(chop), .up(up), .dn(dn), .coarse(coarse),
     .skip_n(skip_n), .pgood(pgood)
   );
