@@ -88,3 +88,63 @@ Second review
      - medium
      - The sweep runs from high to low frequency and ends at VCTRL = 0.25 V, where VLOAD must be at least 6% below the best, and the climber is released from there.
      - tracking testbench, which prints sweep_end_pct beside ratio_pct.
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was read block by block and its decks were rerun on copies with the simulator settings changed one at a time. The table keeps the numbering of the review. Where the run that covers a finding does not exist yet, or misses its row, the item is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - With bypass=1 the stage bench at tt reads 94.4% against a lossless bound of 91.0%, and the cell delivers 2.89 times the load current. The hold node droops 11.4 mV and the comparator decides wrongly.
+     - high
+     - No run uses bypass. Every whole-IP testbench prints the ratio of PV current to load current, and the stage testbench prints its lossless bound (VLOAD / 3 PV) beside the efficiency.
+     - charge_ratio (system.current_ratio >= 3.0) and stage_charge_ratio at every corner.
+   * - 10
+     - At reltol 1e-3 the latch resolves nothing below about 3 mV at its input, and the default gmin drooped the hold node by 5 mV per 284 us, so the climber's moves were set by the simulator.
+     - high
+     - The front end is sized to resolve a 0.4 mV change of VLOAD at the whole-IP settings. The whole-IP testbenches log each decision against the sign of the live-minus-held difference.
+     - decisions (system.wrong_decisions = 0) at every corner, tracking_decisions, and the frontend testbench at both settings.
+   * - 11
+     - The system run ended 133 us after release and centred the band on its own last 20 us, so a load voltage still climbing read as settled.
+     - high
+     - The run lasts 500 us past release. Settled means inside a 1% band of the mean of the last 100 us, and a last exit inside those 100 us fails the row.
+     - settle_time at every corner; tests/test_wholeip.py holds the measure to known answers.
+   * - 12
+     - The top end detector never tripped, so the upward reversal did not exist.
+     - high
+     - Top and bottom detectors resized to trip near 0.85 and 0.25 V at every corner.
+     - frontend testbench rows top_v and bot_v at every corner.
+   * - 13
+     - At ss_cold and VLOC 1.0 V the pump stepped 11.6 mV up against 25.4 mV down, and the preset had reached only 0.18 V after 6.4 us.
+     - high
+     - Up and down steps matched at every corner and supply, and a preset that reaches the middle of the high range within 10 us.
+     - frontend testbench rows on the step ratios and the preset, at every corner and at 1.0 and 1.5 V.
+   * - 14
+     - The replica's phase generator stopped in its middle phase after the hand-over, with VLOC at 0.82 V for good.
+     - high
+     - No hand-over. The start-up ring clocks the replica for good, on a rail that moves from PV to VLOC.
+     - cold_start and cold_start_resets at every corner, the coldramp testbench (light ramped in over 300 us), and the coldstart deck at 5, 10 and 20 ns time steps (`make timesteps`, runs/timesteps.md).
+   * - 15
+     - The replica's drive rail, its clamp and the start-up drivers drew 2.9 uA from VLOC outside the VCTL meter.
+     - low
+     - Everything that the control draws from the local supply hangs on VCTL.
+     - control_power; the system testbench prints the VCTL power and the controller's transistor-level power as figures of their own.
+   * - 16
+     - Whole-IP runs took 5.3 s of CPU per simulated microsecond, 890 of their 1,418 MOS devices in the controller.
+     - high
+     - The controller is co-simulated from its synthesised netlist (d_cosim on Icarus) behind kit buffers on VCTL, and its power is measured on its kit transistor cells at the settled supply and clock.
+     - cpu_s_per_us printed by the system testbench and listed in the README.
+   * - 17
+     - With the load at 1 MOhm VLOAD rose to about 2.05 V and VLOC to 1.79 V.
+     - high
+     - A load-rail limit in the power stage trips near 1.65 V, and the controller skips cycles while it is high.
+     - light_load_rail and light_load_supply at every corner.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Build the controller's co-simulation view: an Icarus image of the synthesised netlist and a
-SPICE wrapper that joins it to the analog blocks through kit buffers on the control supply."""
+SPICE wrapper that joins it to the analog blocks through kit inverters on the control supply."""
 
 import argparse
 import os
@@ -13,15 +13,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from netlist_ctrl import LIBRARY, NetlistError, Parser, definitions_for, read_kit_spice, require_file  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-INPUT_BUFFER = f"{LIBRARY}__buf_1"
-OUTPUT_BUFFER = f"{LIBRARY}__buf_2"
+OUTPUT_DRIVER = f"{LIBRARY}__inv_2"
+INPUT_PIN_CAPACITANCE = "2.4f"
 IMAGE_NAME = "mppt_ctrl.vvp"
 
-# The bridges' levels are fixed. A high of 1.8 V into the output buffers keeps their first
-# pfet off at any control supply up to 1.8 V, so they draw no shoot-through current.
+# The bridges' levels are fixed. A high of 1.8 V into the output drivers keeps their pfet off
+# at any control supply up to 1.8 V, so they draw no shoot-through current. Each output is
+# inverted in the event domain and again by its kit inverter.
 BRIDGE_MODELS = """\
 .model {top}_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p
-.model {top}_out dac_bridge out_low=0 out_high=1.8 out_undef=0 t_rise=100p t_fall=100p"""
+.model {top}_invert d_inverter rise_delay=1e-12 fall_delay=1e-12
+.model {top}_out dac_bridge out_low=0 out_high=1.8 out_undef=1.8 t_rise=100p t_fall=100p"""
 
 
 def kit_verilog(pdk_root):
@@ -36,9 +38,12 @@ def compile_image(netlist, image, pdk_root):
     sources = kit_verilog(pdk_root)
     for path in [netlist, *sources]:
         require_file(path)
+    # The shim reports an error whenever ngspice backs up by more than one time unit after Icarus
+    # has run ahead. A 10 ns unit, no shorter than the whole-IP runs' largest time step, keeps every
+    # backup inside one unit; each cell still takes 1 ns.
     timescale = Path(image).with_suffix(".timescale.v")
-    timescale.write_text("`timescale 1ns/1ps\n")
-    command = [iverilog, "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(image),
+    timescale.write_text("`timescale 10ns/1ps\n")
+    command = [iverilog, "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-o", str(image),
                str(timescale), *map(str, sources), str(netlist)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -50,9 +55,8 @@ def wrapper(verilog_text, kit_text, header):
     design = Parser(verilog_text).parse()
     top = design.module.lower()
     kit = read_kit_spice(kit_text)
-    for cell in (INPUT_BUFFER, OUTPUT_BUFFER):
-        if cell not in kit:
-            raise NetlistError(f"kit spice has no {cell}")
+    if OUTPUT_DRIVER not in kit:
+        raise NetlistError(f"kit spice has no {OUTPUT_DRIVER}")
     for port in design.ports:
         if design.ranges.get(port) is not None:
             raise NetlistError(f"port {port} is a bus; the wrapper takes single bits only")
@@ -67,28 +71,32 @@ def wrapper(verilog_text, kit_text, header):
         raise NetlistError("port names clash after lower-casing")
 
     lines = [header, f".subckt {top}_cosim " + " ".join(names) + " vdd vss", ""]
-    lines.append("* input buffers")
+    lines.append("* estimated input pin capacitance of a kit cell")
     for port in inputs:
         name = port.lower()
-        lines.append(f"xin_{name} {name} vss vss vdd vdd {name}_buf {INPUT_BUFFER}")
+        lines.append(f"cpin_{name} {name} vss {INPUT_PIN_CAPACITANCE}")
     lines.append("")
     lines.append("* logic")
     lines.extend(BRIDGE_MODELS.format(top=top).splitlines())
-    analog_in = " ".join(f"{p.lower()}_buf" for p in inputs)
+    analog_in = " ".join(p.lower() for p in inputs)
     digital_in = " ".join(f"{p.lower()}_d" for p in inputs)
     digital_out = " ".join(f"{p.lower()}_q" for p in outputs)
-    analog_out = " ".join(f"{p.lower()}_level" for p in outputs)
     lines.append(f"ain [{analog_in}] [{digital_in}] {top}_in")
     lines.append(f"alogic [{digital_in}] [{digital_out}] {top}_logic")
-    lines.append(f"aout [{digital_out}] [{analog_out}] {top}_out")
-    lines.append("")
-    lines.append("* output buffers")
     for port in outputs:
         name = port.lower()
-        lines.append(f"xout_{name} {name}_level vss vss vdd vdd {name} {OUTPUT_BUFFER}")
+        lines.append(f"ainv_{name} {name}_q {name}_qb {top}_invert")
+    analog_out = " ".join(f"{p.lower()}_level" for p in outputs)
+    digital_inverted = " ".join(f"{p.lower()}_qb" for p in outputs)
+    lines.append(f"aout [{digital_inverted}] [{analog_out}] {top}_out")
+    lines.append("")
+    lines.append("* output drivers")
+    for port in outputs:
+        name = port.lower()
+        lines.append(f"xout_{name} {name}_level vss vss vdd vdd {name} {OUTPUT_DRIVER}")
     lines.append(".ends")
     lines.append("")
-    lines.extend(definitions_for({INPUT_BUFFER, OUTPUT_BUFFER}, kit))
+    lines.extend(definitions_for({OUTPUT_DRIVER}, kit))
     return "\n".join(lines)
 
 
