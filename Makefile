@@ -6,7 +6,7 @@ CONFIG := signoff/alrtripler.toml
 CONTROLLER := build/rtl/mppt_ctrl.spice
 COSIM := build/rtl/mppt_ctrl_cosim.spice
 
-.PHONY: all controller system test logic signoff pending tables cell timesteps clean
+.PHONY: all controller system tight test logic signoff pending tables cell timesteps clean
 
 all: controller
 
@@ -28,6 +28,12 @@ $(COSIM): $(CONTROLLER) scripts/cosim_ctrl.py
 # main job: the whole IP from 0 V at 100% AM1, typical corner
 system: controller
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim $(CONFIG) system --corner tt
+
+# the main job again at reltol 1e-4, recorded beside the ci settings' run
+tight: controller
+	mkdir -p runs
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim $(CONFIG) system --corner tt --out build/signoff/tight \
+		-D options=reltol=1e-4 | tee runs/system-tt-reltol1e-4.txt
 
 test: controller
 	$(PYTHON) -m pytest -q tests

@@ -5,6 +5,7 @@ The second run uses a copy of the cells in which the reuse switches are held ope
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,15 +14,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from wholeip import ROOT, MeasureError, bench_deck, print_figures, printed_figures, run_deck, spiceinit  # noqa: E402
 
 # the reuse switches' gate driver, with its input tied high so that its output stays low
-REUSE_DRIVER = "xgre1 nrskip gre vdrv vss power_stage_inv"
+REUSE_DRIVER = re.compile(r"^xgre1 \S+ gre vdrv vss power_stage_inv\b", re.M)
 REUSE_HELD_OPEN = "xgre1 vdrv gre vdrv vss power_stage_inv"
 WANTED = ("vload_v", "pv_v", "efficiency_pct", "efficiency_bound_pct", "current_ratio", "fclk_mhz", "drive_uw")
 
 
 def without_reuse(netlist_text):
-    if netlist_text.count(REUSE_DRIVER) != 1:
+    copy, count = REUSE_DRIVER.subn(REUSE_HELD_OPEN, netlist_text)
+    if count != 1:
         raise MeasureError("the reuse switches' driver is not found exactly once in the cells")
-    return netlist_text.replace(REUSE_DRIVER, REUSE_HELD_OPEN)
+    return copy
 
 
 def run(folder, name, netlist, parameters, minutes):

@@ -360,7 +360,7 @@ def run_deck(deck_text, folder, name, minutes):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def bench_deck(path, parameters, netlist=None):
+def bench_deck(path, parameters, netlist=None, options=""):
     """A testbench deck with the kit header, the cells and the corner's parameters put in."""
     text = Path(path).read_text().replace("$ROOT", str(Path.cwd()))
     title, _, body = text.partition("\n")
@@ -370,6 +370,8 @@ def bench_deck(path, parameters, netlist=None):
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".param {name}={value}" for name, value in parameters.items()]
+    if options.strip():
+        lines.append(f".option {options.strip()}")
     return "\n".join(lines) + "\n" + body
 
 
@@ -394,13 +396,14 @@ def controller_power(folder, vctl, clock_hz, minutes):
     return figures["ctrl_uw"], cpu
 
 
-def system_command(minutes):
+def system_command(minutes, options=""):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     sun = os.environ.get("SIGNOFF_SUN")
     if sun is None:
         raise MeasureError("SIGNOFF_SUN is not set")
     spiceinit(folder)
-    deck = bench_deck(ROOT / "benches" / "system.spice", {"sun": sun, "vdd": os.environ.get("SIGNOFF_VDD", "1.2")})
+    deck = bench_deck(ROOT / "benches" / "system.spice", {"sun": sun, "vdd": os.environ.get("SIGNOFF_VDD", "1.2")},
+                      options=options)
     cpu = run_deck(deck, folder, "system", minutes)
     table = read_table(folder / TABLE)
     figures = system_figures(table)
@@ -428,10 +431,11 @@ def main(argv=None):
     parser.add_argument("bench", choices=["system-run", *MEASURES])
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--minutes", type=float, default=25)
+    parser.add_argument("--options", default="", help="simulator options added to the whole-IP deck")
     args = parser.parse_args(argv)
     try:
         if args.bench == "system-run":
-            figures = system_command(args.minutes)
+            figures = system_command(args.minutes, args.options)
         else:
             figures = MEASURES[args.bench](args.folder or os.environ.get("SIGNOFF_DIR", "."))
     except (MeasureError, subprocess.TimeoutExpired) as error:

@@ -267,3 +267,16 @@ def test_tracking_released_after_the_sweep_starts_fails():
     case["v(xdut.rst_n)"] = np.where(case["time"] > 60e-6, 1.3, 0.0)
     with pytest.raises(MeasureError, match="after the sweep starts"):
         wholeip.tracking_figures(case, 50e-6, 20e-6, 210e-6)
+
+
+def test_bench_deck_puts_in_header_cells_parameters_and_options(monkeypatch, tmp_path):
+    deck = tmp_path / "deck.spice"
+    deck.write_text("title line\n.model m d_cosim sim_args=[\"$ROOT/x.vvp\"]\nr1 a 0 1\n.end\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n/cells.spice")
+    text = wholeip.bench_deck(deck, {"sun": "0.5"}, options="reltol=1e-4")
+    lines = text.splitlines()
+    assert lines[:5] == ["title line", ".include /h/header.spice", ".include /n/cells.spice", ".param sun=0.5",
+                         ".option reltol=1e-4"]
+    assert f'sim_args=["{Path.cwd()}/x.vvp"]' in text
+    assert ".option" not in wholeip.bench_deck(deck, {"sun": "0.5"})
