@@ -70,7 +70,7 @@ xgre1 nrskip gre vdrv vss power_stage_inv wn=1 wp=2
 xrhi vload vhi vss sky130_fd_pr__res_high_po w=10 l=1.5
 xhicap vss vhi vss vss sky130_fd_pr__nfet_01v8 w=625 l=10
 
-* load-rail limit, trips near 1.65 v
+* load-rail limit, trips near 1.6 v
 * the controller skips cycles while it is high, so no device on vload sees more than 1.95 v
 * with the load removed
 xlimit vdrv vss vload vbn vref vload_high power_stage_limit
@@ -84,9 +84,9 @@ xcout vss vload vss vss sky130_fd_pr__nfet_01v8 w=69000 l=10 nf=75
 .ends power_stage
 
 .subckt power_stage_limit vdd vss vload vbn vref high
-* 4 mohm divider, 0.3 of vload against the 0.5 v reference
-xrtop vload tap vss sky130_fd_pr__res_high_po w=0.35 l=2790
-xrbot tap vss vss sky130_fd_pr__res_high_po w=0.35 l=1210
+* 4 mohm divider, 0.31 of vload against the 0.5 v reference
+xrtop vload tap vss sky130_fd_pr__res_high_po w=0.35 l=2750
+xrbot tap vss vss sky130_fd_pr__res_high_po w=0.35 l=1250
 xmtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
 xmref ref_d vref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 xmtap out tap tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
