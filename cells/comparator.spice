@@ -1,46 +1,82 @@
-* strobed comparator: resistor-loaded preamplifier, pmos strongarm latch, nor output latch
+* strobed comparator: three resistor-loaded preamplifiers, a differential-to-single-ended stage
+* and an edge-triggered capture register
 
 .subckt comparator vdd vss vbn inp inn strobe out
 
-* tail bias, 0.25 ua mirrored up to 0.5 ua
-xmbn pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
-xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
-xmtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+* bias
+* the input pair's tail follows its current, and held follows the tail through 9 pf of gate
+* against 6 pf of its own, so nothing but the bias may touch the first stage's tail line
+xmbn pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8
+xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4
+xcbias pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* the later stages swing their tails and drains by up to a volt, so they have a bias line of
+* their own and cannot kick the first stage's tail
+xmbn2 pbias_late vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8
+xmbp2 pbias_late pbias_late vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4
+xcbias2 pbias_late vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* preamplifier
-* 150 um2 per side for 1.3 mv sigma of pair offset (sky130 pfet_01v8_lvt mismatch, 10.9 mv um per device)
-* bodies on the tail keep the input range down to 0 v at vdd = 1.0 v
-xminp pre_n inp tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=5
-xminn pre_p inn tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=5
-* 1.2 mohm loads: gain of about 7, output common mode near 0.3 v for the pmos latch
-xrldn pre_n vss vss sky130_fd_pr__res_high_po w=0.35 l=1200
-xrldp pre_p vss vss sky130_fd_pr__res_high_po w=0.35 l=1200
+* first preamplifier
+* 4000 um2 a side for 0.24 mv sigma of pair offset (pfet_01v8_lvt vth0 slope 10.9 mv um);
+* standard-vt devices would be a third of the size but need 0.9 v of gate drive at 6 na/um
+* (gmid_pfet_01v8.csv). the resistor loads drop 0.4 v, which keeps the pair saturated from
+* ss, 0 c, 1.0 v to ff, 70 c, so the stage gains only about 7.
+xmt1 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4
+xmi1 first_n inp tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=200 l=20
+xmi2 first_p inn tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=200 l=20
+xrl1 first_n vss vss sky130_fd_pr__res_high_po w=0.7 l=2700
+xrl2 first_p vss vss sky130_fd_pr__res_high_po w=0.7 l=2700
 
-* strobe inversion
-xmstp strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
-xmstn strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* second preamplifier
+* 750 um2 a side: the first stage's low gain leaves this pair's offset visible, and its gate
+* capacitance on the first stage's 1.3 mohm loads sets the comparator's speed
+xmt2 tail2 pbias_late vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4
+xmi3 second_n first_p tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=50 l=15
+xmi4 second_p first_n tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=50 l=15
+xrl3 second_n vss vss sky130_fd_pr__res_high_po w=0.35 l=2700
+xrl4 second_p vss vss sky130_fd_pr__res_high_po w=0.35 l=2700
 
-* strongarm latch, reset low while strobe is low
-xmhead head strobe_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-xmins rise_s pre_n head vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
-xminr rise_r pre_p head vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
-xmxps latch_s latch_r rise_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
-xmxpr latch_r latch_s rise_r vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
-xmxns latch_s latch_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmxnr latch_r latch_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmrls latch_s strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmrlr latch_r strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmrrs rise_s strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmrrr rise_r strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* third preamplifier
+xmt3 tail3 pbias_late vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+xmi5 third_n second_p tail3 tail3 sky130_fd_pr__pfet_01v8_lvt w=20 l=5
+xmi6 third_p second_n tail3 tail3 sky130_fd_pr__pfet_01v8_lvt w=20 l=5
+xrl5 third_n vss vss sky130_fd_pr__res_high_po w=0.35 l=4000
+xrl6 third_p vss vss sky130_fd_pr__res_high_po w=0.35 l=4000
 
-* output latch
-xmop1 out_n1 latch_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
-xmop2 out out_b out_n1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
-xmon1 out latch_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmon2 out out_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmbp1 out_b1 latch_s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
-xmbp2 out_b out out_b1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
-xmbn1 out_b latch_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmbn2 out_b out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* single-ended stage
+xmt4 tail4 pbias_late vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+xmi7 mirror third_n tail4 tail4 sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+xmi8 single third_p tail4 tail4 sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+xml7 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2
+xml8 single mirror vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2
+
+* output stage
+* twice the mirror device against twice a branch current, so it trips where the pair balances
+xmo1 decision pbias_late vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+xmo2 decision single vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
+
+* strobe buffers
+* standard-vt pmos in the logic: an off lvt pmos leaks about 0.2 ua at ff, 70 c
+xmcbp strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmcbn strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmckp clock strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmckn clock strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+* capture register, master open while strobe is low
+xmgm1n decision strobe_b master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmgm1p decision clock master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmm1p master_b master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmm1n master_b master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmm2p master_f master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmm2n master_f master_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmgm2n master_f clock master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmgm2p master_f strobe_b master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xmgs1n master_b clock slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmgs1p master_b strobe_b slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xms1p out slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xms1n out slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xms2p slave_f out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xms2n slave_f out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmgs2n slave_f strobe_b slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmgs2p slave_f clock slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 .ends comparator
