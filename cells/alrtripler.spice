@@ -3,9 +3,9 @@
 .subckt alrtripler pv vss vload vloc vctl range fix vctrl pgood
 
 * local supply
-xreplica pv vss vloc spa spr spb replica
-xstartup pv vss vloc init rpa rpr rpb spa spr spb startup
-xrgen vctl vss vref vctl init rpa rpr rpb rclk phase_gen
+* the start-up ring clocks the replica for good, first from pv and from vctl after init
+xreplica pv vss vloc vctl vbn vref init spa spb replica
+xstartup pv vss vctl init spa spb startup
 
 * bias and supervision
 xbias vctl vss vbn vbp vref bias
@@ -26,6 +26,5 @@ xctrl clk rst_n cmp vloc_low vload_high fix top bot sample strobe chop up dn coa
 * estimated wire loads of the long control nets
 cwclk clk vss 30f
 cwskip skip_n vss 30f
-cwrclk rclk vss 5f
 
 .ends alrtripler

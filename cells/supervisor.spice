@@ -11,16 +11,21 @@ xrlm lowin lowsw vss sky130_fd_pr__res_high_po w=0.35 l=1120
 xrls lowsw vss vss sky130_fd_pr__res_high_po w=0.35 l=42.5
 
 * power-on threshold
-* the stack needs vref near its final value as well as vdd above one threshold voltage.
-* until the reference has risen, both comparators report a supply above their thresholds.
+* init needs no reference, because the bias core starts only near 0.69 v at ss, 0 c.
 * the pull-up's body is an n-well at vdd, so sense follows a fast supply ramp.
 xrpu vdd sense vdd sky130_fd_pr__res_high_po w=0.35 l=8750
-xmdet sense vdd foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.5
-* sized to pass the pull-up current only once vref is above about 0.37 v at ss, 0 c
-xmref foot vref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
+xmdet sense vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.5
 
 * init hysteresis
-xmfb sense init foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=9
+xmfb sense init vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=9
+
+* reference wait, high until vref is up
+* the stack needs vref near its final value as well as vdd above one threshold voltage.
+* until the reference has risen, both comparators report a supply above their thresholds.
+xrpr vdd refwait vdd sky130_fd_pr__res_high_po w=0.35 l=8750
+xmrdet refwait vdd foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.5
+* sized to pass the pull-up current only once vref is above about 0.37 v at ss, 0 c
+xmref foot vref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
 
 * init output
 * the pfet is weak, so its leakage at ff, 70 c leaves init low from a supply of about 0.15 v
@@ -34,11 +39,11 @@ xmrl1 rstdiode rstdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 xmrl2 rstout rstdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 xmrt rsttail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
 
-* reset output, held low until init
+* reset output, held low until the reference is up
 xmrp1 rstmid rstout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
-xmrp2 rst_n sense rstmid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
+xmrp2 rst_n refwait rstmid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 xmrn1 rst_n rstout vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-xmrn2 rst_n sense vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
+xmrn2 rst_n refwait vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
 xmrbp rstb rst_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 xmrbn rstb rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
@@ -53,11 +58,11 @@ xmll1 lowdiode lowdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 xmll2 lowout lowdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 xmlt lowtail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
 
-* low-supply output, held high until init
+* low-supply output, held high until the reference is up
 xmlp1 lowmid lowout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
-xmlp2 lowb sense lowmid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
+xmlp2 lowb refwait lowmid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 xmln1 lowb lowout vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-xmln2 lowb sense vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
+xmln2 lowb refwait vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
 xmlbp vloc_low lowb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 xmlbn vloc_low lowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 
