@@ -60,6 +60,42 @@ Pump up current too small, vctrl drifting up
 Pump mirrors could not run from the bias
    The up mirrors were sized for a standard-Vt vbp, while the bias makes vbp for lvt devices, so the up step came out at 14 mV against 23 mV down. The mirrors are now lvt and sized for the 0.5 uA reference.
 
+Pump mirrors 40% low
+   A w=8 mirror copying the bias's w=1 vbp diode gave 1.25 uA where 2 uA was meant, because the two widths fall in different model bins. The mirrors are now repeated w=1 l=2 unit devices.
+
+Source-switched up mirror kicked vbp
+   The switch swings the mirror's source, and its gate-source charge pushed vbp. The switches moved into the drains, with local 1 MOhm and 2 pF filters on the bias lines.
+
+VCTRL drifted 200 to 260 mV per 200 us at ff_hot
+   One off pfet of w=16 l=0.15 with 1 V across it leaks 37 nA at ff, 70 C. Each path now has two switches in series at l=0.18, and the drift is 3.3 mV per 200 us. At l=0.25 the switches starved the up path and the preset at ss_cold, 1.0 V.
+
+Coarse up step weak at ss_cold, 1.0 V
+   The coarse current passed through the fine path's switches, and the up/down ratio was 0.57. The coarse path has its own pair of w=32 switches and two more mirror units, and the ratio is 0.82.
+
+Top end detector never tripped
+   A 0.42/16 sense device needs more than 1 V of gate drive for 0.5 uA. The detectors now sense VCTRL through a device with a source resistor, and the top one trips at 0.81 to 0.90 V.
+
+Bottom detector spread and power
+   The bare sense device tripped at 0.20 to 0.29 V across corners. Source degeneration (w=50, 6 MOhm) gives 0.223 to 0.244 V. At 9 MOhm the detector's gain fell so low that its sense node rested mid-rail and the front end drew 10 to 13 uW at ff_hot.
+
+Well diode under the hold switches leaked
+   The kit's pw2dn diode on the isolated well of the hold switches drew about 1 uA at the default gmin and moved the live node from 0.326 to 0.42 V. It is left out, and the sampler says so.
+
+Standard-vt input pair at 1.0 V
+   A standard-vt pfet pair needs about 0.9 V of gate drive in weak inversion, so it does not work from a 1.0 V supply. The pair is lvt.
+
+Continuous comparator against a snapshot hold
+   The comparator averages the live node's ripple while the held node is taken at one phase, which gave a wrong decision with 50 mV of ripple on VLOAD. A second filter section on the live node fixed it at 1.8 MHz. At 225 kHz about 2 mV of ripple is left on the live node, which is not simulated yet.
+
+Hold node dragged by the input pair's tail
+   Pump kicks on vbn, kicks of the later stages on a shared bias line, and a 10 us bias filter that turned the kicks into a slow drift each moved the held node by 0.1 to 0.3 mV. The pump's bias lines are filtered, the later stages have their own bias line, and the hold capacitor is 6 pF.
+
+Input pair's well on a filtered node
+   With the pair's well on its tail through a 25 us filter, or on vdd through 10 us, the held node drooped 2.4 to 5.2 mV (VLOAD-referred) per 284 us. The well is back on the tail.
+
+0.4 mV step not decided through the sampler
+   The comparator alone resolves 0.1 mV at its input at both the whole-IP and the tight settings, but the sampler delivers only 13 to 79 uV for a 0.4 mV step of VLOAD by the strobe, so the frontend testbench decides it wrongly at every corner. The live filter, the 6 pF hold capacitor and the 9 pF of input gates settle in about 8 us, and the held node follows the input pair's tail through the gate capacitance. Not fixed yet. An auto-zeroed preamplifier would allow small input devices and a smaller hold capacitor.
+
 Local supply and start-up
 -------------------------
 
@@ -80,3 +116,42 @@ Ring and decode on different rails
 
 Hand-over into a stalled generator
    Hand-over on the first edge of the replica's generator, while it was still stalled at low VLOC, collapsed VLOC and dropped init. The hand-over latch is now set by rpb and cleared while init is low.
+
+Replica stalled at 0.46 to 0.50 V at ff_hot
+   The replica's drive rail, taken as the higher of PV and VLOC and recharged from the phases, sagged about 70 mV below PV, and the PV-side pfets leaked through the charge switches. S3p also clamped C2's top to PV plus a threshold. The drive rail is now switched on init, and S3p is gone.
+
+Hand-over left the replica without a clock
+   The replica's own phase generator could stop in its middle phase after the start-up ring had handed over, with VLOC at 0.82 V for good, and six of thirteen simulator settings of the system deck stopped that way. There is no hand-over now. The start-up ring clocks the replica for good, from PV until init and from vctl after it.
+
+init floated to about 0.15 V at power-up
+   PV coupled into init through the rail switches' gates while the supervisor had no supply to hold it low, and at 20% AM1 this starved both rails and stopped the ring. init is held low from PV until vctl reaches about half of PV.
+
+init rose at 0.719 V at ss_cold
+   init waited for the reference, whose core starts only near 0.69 V at ss, 0 C. init now trips on the supply alone, and a separate detector that waits for the reference holds rst_n low and vloc_low high.
+
+Ring frequency spread 1.24 to 3.44 MHz with MIM capacitors
+   res_high_po varies by 12.5% and the MIM capacitors by 11% over corners, and the inverters are slow at ss, 1.0 V. The ring's capacitors are now nfet_01v8 gates, whose depletion at a high threshold or a low rail offsets the slow inverters, and the ring runs at 1.74 to 2.67 MHz.
+
+Ring crowbar current
+   Single inverters on the slow RC edges drew 16 to 25 uA at 1.8 V. Each stage is now a small, long input inverter followed by a driver.
+
+Clamp tripped near 1.82 V at ss_cold
+   The reference rises from 0.49 V to 0.534 V as the supply goes from 1.0 to 1.76 V. The clamp's divider ratio is 3.1.
+
+Shunt clamp on VLOC
+   The shunt clamp let the stack sit at three times PV and counted as control current. The clamp now loads PV.
+
+Charge-switch gates at three times PV
+   The PV-side switches took their gates from the other half's C2 top. They take them from C1's top (twice PV) now, which costs about 0.1 V of VLOC (tt, 50% AM1: 1.543 to 1.408 V).
+
+Replica stack above 1.95 V at ss_cold
+   At 100% AM1 and 0 C the top of C2 reaches 2.03 V, and 2.11 V with the load at 1 MOhm, because three times Voc exceeds the limit before and while the clamp acts. Not fixed yet.
+
+Whole IP
+--------
+
+Co-simulation errors voided the runs
+   With the controller's Icarus image at a 1 ns time unit, the shim printed a time-reversal error whenever ngspice rejected a step after Icarus had run ahead, and any ngspice error voids a run. The image now runs at a 10 ns unit, no shorter than the whole-IP runs' largest time step, so no backup exceeds one unit. Each cell still takes 1 ns.
+
+Generator frequency followed the simulator's tolerances
+   On the stage testbench at tt with VCTRL held at 0.55 V, the first-cut generator ran at 2.11 MHz at ngspice's default tolerances, at 1.89 MHz with reltol 2e-3, chgtol 1e-13 and vntol 1e-5, and at 2.04 MHz with trapezoidal integration.

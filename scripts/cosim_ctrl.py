@@ -38,13 +38,21 @@ def compile_image(netlist, image, pdk_root):
     sources = kit_verilog(pdk_root)
     for path in [netlist, *sources]:
         require_file(path)
-    # The shim reports an error whenever ngspice backs up by more than one time unit after Icarus
-    # has run ahead. A 10 ns unit, no shorter than the whole-IP runs' largest time step, keeps every
-    # backup inside one unit; each cell still takes 1 ns.
-    timescale = Path(image).with_suffix(".timescale.v")
-    timescale.write_text("`timescale 10ns/1ps\n")
-    command = [iverilog, "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-o", str(image),
-               str(timescale), *map(str, sources), str(netlist)]
+
+    # The shim reports an error whenever ngspice backs up by more than one tick of the simulation's
+    # precision after Icarus has run ahead. A 10 ns precision, no shorter than the whole-IP runs'
+    # largest time step, keeps every backup inside one tick, so each cell takes 10 ns. The kit's
+    # models set 1 ns / 1 ps in every file, so copies without those lines are compiled.
+    folder = Path(image).parent
+    copies = [folder / "timescale.v"]
+    copies[0].write_text("`timescale 10ns/10ns\n")
+    for source in sources:
+        copy = folder / f"kit_{source.name}"
+        lines = source.read_text().splitlines(keepends=True)
+        copy.write_text("".join(line for line in lines if not line.lstrip().startswith("`timescale")))
+        copies.append(copy)
+    command = [iverilog, "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(image),
+               *map(str, copies), str(netlist)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise NetlistError(f"iverilog failed ({result.returncode}):\n{result.stdout}{result.stderr}")
