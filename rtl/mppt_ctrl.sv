@@ -17,16 +17,21 @@ module mppt_ctrl (
   output logic pgood
 );
 
-  // reset release synchroniser
-  logic arm;
+  // reset release
+  // pgood waits four cycles after rst_n, so that the pump's preset, which pgood releases, has
+  // brought vctrl to the middle of the range before the stage starts
+  logic [1:0] settle;
+  logic       ready;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      arm   <= 1'b0;
-      pgood <= 1'b0;
+      settle <= 2'd0;
+      ready  <= 1'b0;
+      pgood  <= 1'b0;
     end else begin
-      arm   <= 1'b1;
-      pgood <= arm;
+      settle <= settle + {1'b0, !ready};
+      ready  <= ready || settle == 2'd3;
+      pgood  <= ready;
     end
 
   // step sequencer
@@ -49,8 +54,8 @@ module mppt_ctrl (
 
   // skip_n leaves reset one edge early so that it follows hold_off from the
   // first cycle with pgood high
-  always_ff @(posedge clk or negedge arm)
-    if (!arm)
+  always_ff @(posedge clk or negedge ready)
+    if (!ready)
       skip_n <= 1'b0;
     else
       skip_n <= !hold_off;

@@ -172,14 +172,14 @@ module tb_mppt_ctrl;
     check(!skip_n && !pgood && coarse && !up && !dn, "reset values");
     repeat (3) @(posedge clk);
 
-    // release: pgood at the second edge
+    // release: pgood at the fifth edge, after four cycles of the pump's preset
     #100 rst_n = 1'b1;
     edges = 0;
     while (!pgood) begin
       @(posedge clk);
       #20 edges = edges + 1;
     end
-    check(edges == 2, "pgood not at the second edge after release");
+    check(edges == 5, "pgood not at the fifth edge after release");
 
     // free climbing
     run_steps(40, 0);
