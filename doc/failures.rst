@@ -15,6 +15,27 @@ Toggle raced at the phase edges
 Latches flipped inside one time step
    With 5 ns steps and method gear the master latch flipped in a single accepted step. Its node holds under 10 fF, so the charge error stayed below chgtol and the step was not rejected. A 20 fF capacitor on each storage node fixed it, and the ramp resets are held for 10 ns so that every done pulse spans several steps.
 
+Ramp never reset after the ramp capacitor grew
+   At VLOC 1.0 V the ph1/ph3 ramp stayed near 0.6 V and the generator ran at tens of MHz. Its reset started 10 ns late through a slow RC edge and had only about 15 ns of ph2 left. The reset switch is stronger, the ramp takes a quarter of the mirror current, and each reset is two switches in series, one on the delayed and one on the undelayed signal, so a ramp is released as soon as its next phase starts.
+
+Toggle slipped with a 10 ns maximum step
+   The master and slave enables were only about 5 ns apart, so one long step crossed both. The toggle is replaced by a two-bit Gray counter (ph1, ph2, ph3, ph2) moved by the done pulses, which never overlap.
+
+Latch flipped with no input change at reltol 1e-3
+   Cross-coupled latches flipped even with 20 fF, and then 100 fF, on both nodes. The step control's charge tolerance grows with the capacitor current, so a flip inside one step was accepted. reltol 1e-4 did not flip. The state nodes are now moved only by set and reset devices and held by keepers of a few uA.
+
+Half skipped at ff_hot, 1.5 V
+   With ph2 at about 12 ns, done13 was still high when done2 fired. The second state bit now waits for done13 to fall.
+
+Operating point failed at ss
+   An nfet_01v8 of w=0.42 l=20 stopped the initial time point. Two l=8 devices in series are used instead.
+
+pr and pa overlapped at ss_cold, 1.0 V
+   The decode pulled prb up through two minimum pfets in series, and the gap driver's standard-vt second stage switched late. The decode pull-ups are wider, the second stage is lvt and its slow node has 20 fF.
+
+Floor current sagged at low VLOC
+   The floor current from a resistor to vdd moved by 2x between 1.0 and 1.5 V. It is now Vgs/R, and its devices are l=0.5 so that the two-Vgs stack does not starve at ss_cold, 1.0 V.
+
 Power stage
 -----------
 
