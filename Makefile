@@ -6,7 +6,7 @@ CONFIG := signoff/alrtripler.toml
 CONTROLLER := build/rtl/mppt_ctrl.spice
 COSIM := build/rtl/mppt_ctrl_cosim.spice
 
-.PHONY: all controller system tight test logic signoff pending tables cell timesteps clean
+.PHONY: all controller system tight test layout logic signoff pending tables cell timesteps clean
 
 all: controller
 
@@ -37,6 +37,10 @@ tight: controller
 
 test: controller
 	$(PYTHON) -m pytest -q tests
+
+# power stage's capacitor arrays: gdstk drawing, kit drc, netgen lvs, magic extraction
+layout: $(VENV)/ready
+	$(PYTHON) scripts/draw_power_stage.py --extract --lvs --drc
 
 logic:
 	mkdir -p build/logic

@@ -131,7 +131,7 @@ xs5v pv trv c1b vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=15 as=15 pd=105 
 * models (pw2dn, ps2dn) at 0.8 v and 1.3 v of reverse bias, with the corner's junction capacitance.
 * the kit's diodes on this area stalled ngspice
 .subckt power_stage_well pwell dnw vss bias
-.param pw_area=0.851e-6 pw_edge=4.196e-3 dnw_area=0.857e-6 dnw_edge=4.208e-3
+.param pw_area=0.851e-6 pw_edge=3.909e-3 dnw_area=0.857e-6 dnw_edge=3.921e-3
 cpw pwell dnw {sw_pw_dnw_cj*pw_area/pow(1 + 0.8/0.58758, 0.33982) + 3.743e-10*sw_func_pw_dnw_cj*pw_edge/pow(1 + 0.8/0.5348, 0.23357)}
 cdn dnw vss {sw_dnw_sub_cj*dnw_area/pow(1 + 1.3/0.5348, 0.49) + 8.1664e-10*sw_func_dnw_sub_cj*dnw_edge/pow(1 + 1.3/0.5348, 0.20024)}
 xrbias bias dnw vss sky130_fd_pr__res_high_po w=0.35 l=4000
