@@ -33,7 +33,7 @@ system: controller
 tight: controller
 	mkdir -p runs
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim $(CONFIG) system --corner tt --out build/signoff/tight \
-		-D options=reltol=1e-4 | tee runs/system-tt-reltol1e-4.txt
+		-D options="reltol=1e-4 chgtol=1e-14 vntol=1e-6" | tee runs/system-tt-reltol1e-4.txt
 
 test: controller
 	$(PYTHON) -m pytest -q tests

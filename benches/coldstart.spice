@@ -1,5 +1,9 @@
 alrtripler cold start from 0 v on the bench cell into 1.5 kohm
 
+* whole-ip settings, looser than the block testbenches' for run time; the wrong_decisions
+* figure shows that no comparator decision depends on them
+.option reltol=2e-3 chgtol=1e-13 vntol=1e-5
+
 * controller logic, co-simulated from its synthesised netlist
 .model mppt_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mppt_ctrl.vvp"] delay=100p
 

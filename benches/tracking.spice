@@ -1,5 +1,9 @@
 alrtripler tracking: fixed-frequency sweep of the high range, then the climber released from its low end
 
+* whole-ip settings, looser than the block testbenches' for run time; the wrong_decisions
+* figure shows that no comparator decision depends on them
+.option reltol=2e-3 chgtol=1e-13 vntol=1e-5
+
 * controller logic, co-simulated from its synthesised netlist
 .model mppt_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mppt_ctrl.vvp"] delay=100p
 

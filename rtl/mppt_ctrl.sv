@@ -60,10 +60,12 @@ module mppt_ctrl (
     else
       skip_n <= !hold_off;
 
+  // the first step counts as skipped, so it is a long one: VLOAD and the front end settle from
+  // the stage's start before the first comparison
   always_ff @(posedge clk or negedge pgood)
     if (!pgood) begin
       cycle   <= 6'd0;
-      skipped <= 1'b0;
+      skipped <= 1'b1;
       sample  <= 1'b1;
       pump    <= 1'b0;
       strobe  <= 1'b0;

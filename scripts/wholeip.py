@@ -371,7 +371,10 @@ def bench_deck(path, parameters, netlist=None, options=""):
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".param {name}={value}" for name, value in parameters.items()]
     if options.strip():
-        lines.append(f".option {options.strip()}")
+        # after the deck's own options, which it overrides
+        if "\n.control" not in body:
+            raise MeasureError(f"{path} has no .control section for the options")
+        body = body.replace("\n.control", f"\n.option {options.strip()}\n.control", 1)
     return "\n".join(lines) + "\n" + body
 
 

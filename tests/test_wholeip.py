@@ -271,12 +271,15 @@ def test_tracking_released_after_the_sweep_starts_fails():
 
 def test_bench_deck_puts_in_header_cells_parameters_and_options(monkeypatch, tmp_path):
     deck = tmp_path / "deck.spice"
-    deck.write_text("title line\n.model m d_cosim sim_args=[\"$ROOT/x.vvp\"]\nr1 a 0 1\n.end\n")
+    deck.write_text("title line\n.option reltol=2e-3\n.model m d_cosim sim_args=[\"$ROOT/x.vvp\"]\nr1 a 0 1\n"
+                    ".control\ntran 1n 1u\n.endc\n.end\n")
     monkeypatch.setenv("SIGNOFF_HEADER", "/h/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/n/cells.spice")
     text = wholeip.bench_deck(deck, {"sun": "0.5"}, options="reltol=1e-4")
     lines = text.splitlines()
     assert lines[:5] == ["title line", ".include /h/header.spice", ".include /n/cells.spice", ".param sun=0.5",
-                         ".option reltol=1e-4"]
+                         ".option reltol=2e-3"]
+    # the added options come after the deck's own, so they take effect
+    assert lines.index(".option reltol=1e-4") == lines.index(".control") - 1
     assert f'sim_args=["{Path.cwd()}/x.vvp"]' in text
-    assert ".option" not in wholeip.bench_deck(deck, {"sun": "0.5"})
+    assert ".option reltol=1e-4" not in wholeip.bench_deck(deck, {"sun": "0.5"})

@@ -88,7 +88,8 @@ module tb_mppt_ctrl;
       check(!up && !dn && !strobe, "pump or strobe in reset");
       check(coarse && !chop, "coarse or chop wrong in reset");
       step_cycle = 0;
-      skipped = 1'b0;
+      // the first step after reset is a long one
+      skipped = 1'b1;
       exp_up = 1'b1;
       exp_chop = 1'b0;
       reversals = 0;
