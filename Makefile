@@ -29,11 +29,15 @@ $(COSIM): $(CONTROLLER) scripts/cosim_ctrl.py
 system: controller
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim $(CONFIG) system --corner tt
 
-# the main job again at reltol 1e-4, recorded beside the ci settings' run
+# the main job again at reltol 1e-4 with no time limit, on the kit header and cells of the
+# last make system, recorded beside the ci settings' run
+TIGHT_FROM := build/signoff/alrtripler.sim.system/spec/system/tt_sun_1.0
 tight: controller
-	mkdir -p runs
-	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim $(CONFIG) system --corner tt --out build/signoff/tight \
-		-D options="reltol=1e-4 chgtol=1e-14 vntol=1e-6" | tee runs/system-tt-reltol1e-4.txt
+	test -f $(TIGHT_FROM)/header.spice || { echo "make system first" >&2; exit 1; }
+	mkdir -p build/tight runs
+	SIGNOFF_HEADER=$(abspath $(TIGHT_FROM))/header.spice SIGNOFF_NETLIST=$(abspath $(TIGHT_FROM))/cells.spice \
+		SIGNOFF_DIR=$(abspath build/tight) SIGNOFF_SUN=1.0 $(PYTHON) scripts/wholeip.py system-run --minutes 600 \
+		--options "reltol=1e-4 chgtol=1e-14 vntol=1e-6" | tee runs/system-tt-reltol1e-4.txt
 
 test: controller
 	$(PYTHON) -m pytest -q tests

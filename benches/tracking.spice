@@ -20,6 +20,8 @@ rrange vloc range 10k
 .param trelease={tsweep + 8*tpoint} tstop={trelease + tclimb}
 .csparam tsweep={tsweep} tpoint={tpoint} trelease={trelease} tstop={tstop}
 
+* the last point lies below the bottom end detector's trip, so the sweep ends well below the
+* maximum and a climber that never moves cannot pass; the detector then turns the climber upward
 * tester relay: fix held at the local supply's level by an inverter on vloc, and vctrl forced
 * through 10 kohm and a pass transistor, both until trelease
 vrelease release 0 pwl(0 0 {trelease} 0 {trelease + 2n} 1.8)
@@ -33,7 +35,7 @@ vforce force 0 pwl(0 0.85
 + {tsweep + 4*tpoint} 0.593 {tsweep + 4*tpoint + 10n} 0.507
 + {tsweep + 5*tpoint} 0.507 {tsweep + 5*tpoint + 10n} 0.421
 + {tsweep + 6*tpoint} 0.421 {tsweep + 6*tpoint + 10n} 0.336
-+ {tsweep + 7*tpoint} 0.336 {tsweep + 7*tpoint + 10n} 0.25)
++ {tsweep + 7*tpoint} 0.336 {tsweep + 7*tpoint + 10n} 0.15)
 rforce force forced 10k
 xrelay forced relay vctrl 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15
 

@@ -1,63 +1,67 @@
 # alrtripler
 
-alrtripler is a hard IP on SKY130 that lifts one 1 cm2 amorphous-silicon cell near 0.4 V to a load rail of at least 1.1 V across 1.5 kOhm, with no external supply. A two-phase-interleaved series-parallel tripler does the conversion. During the middle phase the bottom plates of its two halves are joined, so each half hands half of its bottom-plate charge to the other before it is grounded. A replica tripler at 3% of the area, on a fixed clock of its own, makes the local supply VLOC for all control. A hill-climbing loop moves the power stage's clock to maximise VLOAD, and a ring oscillator on the unloaded cell starts the replica from 0 V.
+alrtripler is a hard IP on SKY130 that lifts one 1 cm2 amorphous-silicon cell near 0.4 V to a load rail of at least 1.1 V across 1.5 kOhm, with no external supply. A two-phase-interleaved series-parallel tripler does the conversion. During the middle phase the bottom plates of its two halves are joined, so each half hands half of its bottom-plate charge to the other before it is grounded. A replica tripler at 3% of the area makes the local supply VLOC for all control. It is clocked for good by a start-up ring oscillator that runs from the unloaded cell until the supervisor's init and from VLOC after it, so the local supply has no hand-over and no clock state without an exit. A hill-climbing loop moves the power stage's clock to maximise VLOAD.
 
 ```
         PV ──┬──────────────────────────────────────┐
    cell      │                                      │
   (bench) ┌──┴──────────┐  pa pr pb  ┌──────────────┴─┐
           │ power_stage │<───────────│ phase_gen      │<── VCTRL <── charge_pump <──┐
-          │ A, B, reuse │  skip_n    │ (main)         │<── RANGE                    │
-          │ Cin, Cout   │<──┐        └──┬─────────────┘                             │
-          └──┬──────────┘   │           │ clk                                       │
-   VLOAD <───┘              │        ┌──┴────────────┐  up dn coarse                 │
-       └─> sampler ─> comparator ───>│  mppt_ctrl    ├───────────────────────────────┘
-                                     │  (hd cells)   │── skip_n, PGOOD
-                                     └──┬────────────┘
+          │ A, B, reuse │  skip_n    │                │<── RANGE                    │
+          │ Cin, Cout,  │<──┐        └──┬─────────────┘                             │
+          │ rail limit  │   │           │ clk                                       │
+          └──┬───────┬──┘   │        ┌──┴────────────┐  up dn coarse, preset        │
+   VLOAD <───┘       └──────┼───────>│  mppt_ctrl    ├───────────────────────────────┘
+       └─> sampler ─> comparator ───>│  (hd cells)   │── skip_n, pgood
+                            vload_high└──┬───────────┘
                                         │ rst_n, vloc_low
-   PV ─> startup ring ─┐  ┌─ phase_gen (replica)
-                       v  v
-                     replica ─> VLOC ─> supervisor (init, rst_n, vloc_low)    bias ─> all
+   PV ─> startup ring ──> replica ─> VLOC ─> supervisor (init, rst_n, vloc_low)    bias ─> all
 ```
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) with the bench cell described under Bench cell. The run is named by its signoff bench and corner; its deck and log are in build/signoff/alrtripler.sim.BENCH/ after `signoff sim signoff/alrtripler.toml BENCH --corner CORNER`, and the CI run writes all of them to build/signoff/alrtripler/.
+Every figure below is from the schematic (the power stage's capacitor arrays are drawn, the rest of the IP is not) with the bench cell described under Bench cell. Each run is named by its signoff bench and corner; its decks and logs are in build/signoff/alrtripler/ after `make signoff`, or in build/signoff/alrtripler.sim.BENCH/ after `signoff sim signoff/alrtripler.toml BENCH --corner CORNER`. The full table of every row at every corner is spec/table.md of the CI run; the rows that are not met are listed in signoff/pending with their best figures.
 
-| Row | Limit | Corner | Value | Source | Run | CPU |
-|---|---|---|---|---|---|---|
-| function_tt, load_voltage (system.vload_v) | >= 1.10 V | tt | 1.407 V | schematic | system, tt, sun 1.0 | about 30 min for 160 us |
-| settle_time (system.settle_us) | <= 400 us | tt | 111 us | schematic | system, tt, sun 1.0 | same run |
-| efficiency (system.efficiency_pct) | >= 50% | tt | 94.6% | schematic, no well junctions | system, tt, sun 1.0 | same run |
-| control_power (system.control_uw) | <= 120 uW | tt | 44.4 uW (17.3 uW of it gate drive from VLOAD) | schematic | system, tt, sun 1.0 | same run |
-| load_voltage (system.vload_v) | >= 1.10 V | ss_cold, ff_hot | 0 V, the IP does not start | schematic | system, ss_cold and ff_hot | |
-| cold_start (coldstart.vloc_up_us) | <= 200 us | tt | 46.6 us | schematic | coldstart, tt, sun 0.5 | |
-| cold_start (coldstart.vloc_up_us) | <= 200 us | ss_cold, ff_hot | VLOC stays below 1.0 V | schematic | coldstart, ss_cold and ff_hot, sun 0.5 | |
-| clock_low_min (clockspan.low_fmin_khz) | <= 225 kHz | tt, 1.0 / 1.5 V | 99.0 / 188.3 kHz | schematic | clockspan, tt | 81 s a run |
-| clock_low_max (clockspan.low_fmax_khz) | >= 800 kHz | tt, 1.0 / 1.5 V | 1651 / 1403 kHz | schematic | clockspan, tt | 81 s a run |
-| clock_high_min (clockspan.high_fmin_mhz) | <= 0.8 MHz | tt, 1.0 / 1.5 V | 0.333 / 0.692 MHz | schematic | clockspan, tt | 81 s a run |
-| clock_high_max (clockspan.high_fmax_mhz) | >= 2.6 MHz | tt, 1.0 / 1.5 V | 3.36 / 4.06 MHz | schematic | clockspan, tt | 81 s a run |
-| clock rows | as above | ss_cold, 1.0 V | no oscillation | schematic | clockspan, ss_cold | |
-| bias_start (biasstart.start_us) | <= 20 us | all, ramps 2 and 200 us | 0 to 0.21 us | schematic | biasstart, every corner | about 3 s a run |
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| load_voltage (system.vload_v) | >= 1.10 V | 1.341 V | see CI | 1.140 V | system |
+| efficiency (system.efficiency_pct) | >= 50% | 82.7% (bound VLOAD / 3 PV: 88.9%) | see CI | 75.3% (bound 82.5%) | system |
+| settle_time (system.settle_us) | <= 400 us | 112 us | see CI | not settled (582 us) | system |
+| control_power (system.control_uw) | <= 120 uW | 37.1 uW | | | system |
+| charge_ratio (system.current_ratio) | >= 3.0 | 3.25 | see CI | 3.38 | system |
+| cold_start (coldstart.vloc_up_us) | <= 200 us | 33.3 us | 44.7 us | 43.5 us | coldstart, sun 0.5 |
+| tracking (tracking.ratio_pct) | >= 97% | 100.4% | | | tracking |
+| light_load_rail (lightload.vload_max_v) | <= 1.95 V | 1.728 V | see CI | see CI | lightload |
 
-In the tt system run PV sits at 0.512 V and draws 1396 uW, VLOC settles at 1.40 V, rst_n is released at 27 us, VLOC never falls below 0.98 V afterwards and rst_n never falls again. The efficiency is optimistic because the deep n-well junctions of the flying capacitors are not yet in the schematic. The CPU times are from the CI run on 8 cores, with eight simulations sharing them; the whole IP runs at about 7.7 s of CPU per simulated microsecond, against the 1.2 s/us that the plan allows.
-
-The clock rows are measured with VCTRL at 0.2 and 0.9 V, the span that the charge pump's end detectors allow. Rows that are not met, and parts that are not built yet, are listed in signoff/pending, which CI prints.
+The tt system figures come from a run before the first climber step was made a long one (PV 0.503 V and 1449 uW, VLOC 1.199 V, rst_n released at 21 us, 44 decisions of which 2 were wrong, both in the first two steps). The ff_hot run is of the design as it stands: there PV is 0.460 V, VLOC settles at only 1.03 V, at the vloc_low threshold, and the climber's steps are lengthened by skipped cycles. Whole-IP runs take about 2.7 s of CPU per simulated microsecond (system, tt), against the 1.2 s/us that the plan allows.
 
 ## Bench cell
 
-benches/pv_cell.spice is a single-diode model generated by scripts/fit_pv_cell.py. It is fitted at 25 C and 100% AM1 to Isc 5.9 mA, Voc 652 mV and 1775 uW at 403 mV with n = 1.5, which gives Iph 6.471 mA, I0 2.18e-10 A, Rs 38.75 Ohm and Rsh 400.7 Ohm. Its temperature terms are fitted to assumed thin-film coefficients of -0.3%/K for Voc, +0.1%/K for Isc and -0.2%/K for maximum power. Iph scales with the instance parameter sun (1.0 is 100% AM1). These are assumptions of the testbench, not properties of a measured cell.
+benches/pv_cell.spice is a single-diode model generated by scripts/fit_pv_cell.py. It is fitted at 25 C and 100% AM1 to Isc 5.9 mA, Voc 652 mV and 1775 uW at 403 mV with n = 1.5, which gives Iph 6.471 mA, I0 2.18e-10 A, Rs 38.75 Ohm and Rsh 400.7 Ohm. Its temperature terms are fitted to assumed thin-film coefficients of -0.3%/K for Voc, +0.1%/K for Isc and -0.2%/K for maximum power. Iph scales with the instance parameter sun (1.0 is 100% AM1), and the light ramps in linearly over the instance parameter rise (seconds from time 0; 0 steps it in). These are assumptions of the testbench, not properties of a measured cell.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. The first runs the main job, the whole IP from 0 V at 100% AM1 and the typical corner, and prints VLOAD, efficiency, PV power, control power and settling time. The second runs the tests, and .ci/run calls it.
+Two commands do all the set-up on a fresh machine. The first runs the main job, the whole IP from 0 V at 100% AM1 and the typical corner, and prints VLOAD, efficiency, PV power, control power, settling time and the comparator's decisions. It takes about 30 minutes on one core. The second runs the tests, and .ci/run calls it. Both build the Python venv (build/venv, from scripts/requirements.txt) and the controller's views from source first.
 
 ```
 make system
 make test
 ```
 
-signoff is a tool that the project needs (it is installed on the machine, not in the repository). `make signoff` runs `signoff run signoff/alrtripler.toml`, whole. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending. .ci/run installs what it uses, builds the controller netlist from source, runs the tests and the sign-off, and prints signoff/pending.
+signoff is a tool that the project needs (it is installed on the machine, not in the repository). `make signoff` runs `signoff run signoff/alrtripler.toml`, whole. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending. .ci/run installs what it uses, builds from source, runs the tests, the layout checks and the sign-off, and prints signoff/pending.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the power stage's capacitor arrays (build/layout/power_stage.gds) and runs Magic and KLayout DRC, netgen LVS and Magic extraction on them |
+| `make tight` | reruns the system deck of the last `make system` at reltol 1e-4, chgtol 1e-14 and vntol 1e-6 with no time limit, into runs/system-tt-reltol1e-4.txt |
+| `make timesteps` | the coldstart deck at 5, 10 and 20 ns largest time step at each corner, into runs/timesteps.md |
+| `make logic` | the controller's Icarus testbench (tests/cases/tb_mppt_ctrl.sv) on the RTL |
+
+## Controller in the whole-IP runs
+
+rtl/mppt_ctrl.sv is synthesised by Yosys onto sky130_fd_sc_hd (scripts/netlist_ctrl.py). In whole-IP runs the synthesised netlist is co-simulated by ngspice's d_cosim in Icarus, at a 10 ns precision (the shim reports an error whenever ngspice backs up by more than one tick), behind kit inverters on VCTL (scripts/cosim_ctrl.py writes build/rtl/mppt_ctrl_cosim.spice and build/rtl/mppt_ctrl.vvp). The system testbench then runs the kit's transistor-level cells of the same netlist alone (benches/ctrlpower.spice) at the settled VLOC and clock and adds their power to control_uw, which also holds the power into VCTL and the gate drive taken from VLOAD.
+
+The whole-IP decks run at reltol 2e-3, chgtol 1e-13 and vntol 1e-5. scripts/wholeip.py measures them from their vectors: settling over 400 us after rst_n plus a 100 us dwell inside a 1% band, the ratio of PV current to load current, and every comparator decision after release against the sign of the live-minus-held difference where that difference exceeds 1 mV at VLOAD.
 
 ## Layout of the repository
 
@@ -66,12 +70,11 @@ signoff is a tool that the project needs (it is installed on the machine, not in
 | cells/ | one SPICE subcircuit a block, and the top cell alrtripler |
 | rtl/ | the controller, synthesisable SystemVerilog for sky130_fd_sc_hd |
 | benches/ | ngspice testbenches, one a specification row or block, and the bench cell |
-| scripts/ | sizing tables, the cell fit and the controller netlister |
+| scripts/ | sizing tables, the cell fit, the controller's netlister and co-simulation view, the whole-IP and stage measurements, the power stage's drawing |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | sizing tables, design review and design failures |
-| tests/ | pytest tests and their inputs |
-
-The controller is synthesised by Yosys and turned into a subcircuit of the kit's transistor-level sky130_fd_sc_hd cells (build/rtl/mppt_ctrl.spice, not committed), so every whole-IP run simulates it as transistors on the control supply.
+| doc/ | sizing tables, design review, design failures and the layout picture |
+| runs/ | recorded runs outside CI |
+| tests/ | pytest tests, their inputs (tests/cases) and the planted faults (tests/faults) |
 
 ## Ports
 
@@ -85,4 +88,4 @@ The controller is synthesised by Yosys and turned into a subcircuit of the kit's
 | range | input | 0 selects 225 to 800 kHz, 1 selects 0.8 to 2.6 MHz |
 | fix | input | 1 freezes the climber, tied to vss in use |
 | vctrl | inout | oscillator control, forced through >= 10 kOhm only while fix = 1 |
-| pgood | output | high while the controller is out of reset |
+| pgood | output | high while the controller is out of reset, four cycles after rst_n |
