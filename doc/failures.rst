@@ -176,3 +176,18 @@ Co-simulation errors voided the runs
 
 Generator frequency followed the simulator's tolerances
    On the stage testbench at tt with VCTRL held at 0.55 V, the first-cut generator ran at 2.11 MHz at ngspice's default tolerances, at 1.89 MHz with reltol 2e-3, chgtol 1e-13 and vntol 1e-5, and at 2.04 MHz with trapezoidal integration.
+
+VCTRL at 0.03 V when the climber started
+   In the whole IP the local supply passes the reset threshold while the pump's preset is still starved, so the preset had not moved VCTRL when rst_n rose, and the generator started at the bottom of its range. pgood now rises four cycles after rst_n, and the pump's preset follows pgood.
+
+First comparisons after start-up wrong
+   At tt (reltol 2e-3) the first two comparisons after the stage started were wrong: the stage's start moves VLOC and the bias, the first preamplifier's tail follows, and the held node follows the tail through 9 pF of gate against 6 pF of its own. The first climber step after reset is now a long one (64 cycles). At ff_hot the first comparison is still wrong, and the item is listed in signoff/pending.
+
+Trapezoidal integration changed the climb
+   With method=trap the system run at tt took 1.5 s of CPU per us against 2.7 s with gear, but it reached a different VCTRL, made 5 wrong decisions of 48 and did not settle. The whole-IP runs stay on gear.
+
+Whole-IP runs timed out
+   At ngspice's default tolerances the system run did not finish 600 us in 28 minutes. At reltol 2e-3, chgtol 1e-13 and vntol 1e-5 it takes about 27 minutes at tt, so its time limit is 43 minutes and the runs are listed under speed in signoff/pending.
+
+VLOC at 1.03 V at ff_hot
+   At ff, 70 C and 100% AM1 the control draws 59 uW and the replica holds VLOC at only 1.03 V, against the 1.10 V budget and at the vloc_low threshold. The stage then skips cycles on and off, and the load voltage (1.14 V) does not settle inside 1%. Not fixed yet.
