@@ -142,6 +142,9 @@ let t_sense = t0 + 46*tc
 meas tran diff3 find hold_difference at=$&t_sense
 let t_sense = t0 + 62*tc
 meas tran diff4 find hold_difference at=$&t_sense
+* a decision that does not come leaves its 1 s preset, which the decision figure then shows
+let decision_fall = 1
+let decision_rise = 1
 let t_from = t0 + 29*tc
 let t_to = t0 + 31*tc
 meas tran decision_fall trig v(strobe) val=$&half rise=1 targ v(cmp) val=$&half fall=1 from=$&t_from to=$&t_to

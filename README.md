@@ -20,20 +20,34 @@ alrtripler is a hard IP on SKY130 that lifts one 1 cm2 amorphous-silicon cell ne
 
 ## Results
 
-Every figure below is from the schematic (the power stage's capacitor arrays are drawn, the rest of the IP is not) with the bench cell described under Bench cell. Each run is named by its signoff bench and corner; its decks and logs are in build/signoff/alrtripler/ after `make signoff`, or in build/signoff/alrtripler.sim.BENCH/ after `signoff sim signoff/alrtripler.toml BENCH --corner CORNER`. The full table of every row at every corner is spec/table.md of the CI run; the rows that are not met are listed in signoff/pending with their best figures.
+Every figure below is from the schematic (the power stage's capacitor arrays are drawn, LVS-matched and extracted, but the whole-IP runs still use the schematic stage with its estimated well junctions) with the bench cell described under Bench cell. The figures come from one run of .ci/run on a clean clone, whose decks and logs are in build/signoff/alrtripler/spec/BENCH/CORNER/; `signoff sim signoff/alrtripler.toml BENCH --corner CORNER` repeats one. Rows that are not met are listed in signoff/pending with their figures.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| load_voltage (system.vload_v) | >= 1.10 V | 1.341 V | see CI | 1.140 V | system |
-| efficiency (system.efficiency_pct) | >= 50% | 82.7% (bound VLOAD / 3 PV: 88.9%) | see CI | 75.3% (bound 82.5%) | system |
-| settle_time (system.settle_us) | <= 400 us | 112 us | see CI | not settled (582 us) | system |
-| control_power (system.control_uw) | <= 120 uW | 37.1 uW | | | system |
-| charge_ratio (system.current_ratio) | >= 3.0 | 3.25 | see CI | 3.38 | system |
-| cold_start (coldstart.vloc_up_us) | <= 200 us | 33.3 us | 44.7 us | 43.5 us | coldstart, sun 0.5 |
-| tracking (tracking.ratio_pct) | >= 97% | 100.4% | | | tracking |
-| light_load_rail (lightload.vload_max_v) | <= 1.95 V | 1.728 V | see CI | see CI | lightload |
+| load_voltage (vload_v) | >= 1.10 V | 1.302 V | 0.791 V, not met | 1.140 V | system, 100% AM1 |
+| efficiency (efficiency_pct) | >= 50% | 77.4% | 36.6%, not met | 75.3% | system |
+| settle_time (settle_us) | <= 400 us | not settled (579) | not settled (568) | not settled (582) | system |
+| control_power (control_uw) | <= 120 uW | 49.6 uW | 43.2 uW | 59.4 uW | system |
+| charge_ratio (current_ratio) | >= 3.0 | 3.37 | 3.63 | 3.38 | system |
+| decisions (wrong_decisions) | 0 | 3 of 25, not met | 15 of 51, not met | 1 of 22, not met | system |
+| tracking (ratio_pct) | >= 97% | 97.8% | | | tracking |
+| tracking_mismatch (ratio_pct) | >= 97%, 6 samples | 94.4 to 99.0%, not met | | | tracking |
+| cold_start (vloc_up_us) | <= 200 us | 33.5 us | 44.7 us | 43.5 us | coldstart, 50% AM1 |
+| cold_start_low_light (stretch) | <= 200 us | VLOC 0.57 V at most | 0.16 V | 0.33 V | coldstart, 20% AM1 |
+| cold_ramp_supply (vloc_end_v) | >= 1.0 V | 1.044 V | 1.078 V | 1.027 V | coldramp, 0 to 50% AM1 over 300 us |
+| light_load_rail (vload_max_v) | <= 1.95 V | 1.728 V | 1.765 V | 1.626 V | lightload, 1 MOhm |
+| light_load_supply (vloc_max_v) | <= 1.8 V | 1.671 V | 1.697 V | 1.330 V | lightload |
+| clock_low_min, clock_low_max | <= 225 kHz, >= 800 kHz | met | met | met | clockspan, VLOC 1.0 and 1.5 V (66 to 144 kHz, 1116 to 2502 kHz) |
+| clock_high_min, clock_high_max | <= 0.8 MHz, >= 2.6 MHz | met | met | met | clockspan (0.25 to 0.70 MHz, 2.78 to 7.11 MHz) |
+| bias_start (start_us) | <= 20 us | met | met | met | biasstart, 0 to 0.21 us |
+| comparator_offset (offset_mv) | <= 4 mV, 3 sigma | 3.50 mV | | | offset, 30 samples |
+| reuse_gain (reuse_gain_pct) | >= 1 point | 5.9 points (82.0% against 76.1%) | 1.4 points | 7.5 points | stage, VCTRL 0.55 V |
 
-The tt system figures come from a run before the first climber step was made a long one (PV 0.503 V and 1449 uW, VLOC 1.199 V, rst_n released at 21 us, 44 decisions of which 2 were wrong, both in the first two steps). The ff_hot run is of the design as it stands: there PV is 0.460 V, VLOC settles at only 1.03 V, at the vloc_low threshold, and the climber's steps are lengthened by skipped cycles. Whole-IP runs take about 2.7 s of CPU per simulated microsecond (system, tt), against the 1.2 s/us that the plan allows.
+In the system run at tt PV sits at 0.501 V and VLOC at 1.13 V, rst_n is released at 21 us and never falls, and the efficiency stays below its lossless bound VLOAD / (3 PV) of 86.6%. At ss_cold the comparator misjudges differences of a few mV, and the climber runs the clock to the top of the range (VCTRL 0.83 V, 3.4 MHz), where the stage delivers little. At ff_hot the replica holds VLOC at only 1.03 V under 59 uW of control. The whole-IP runs take 2.2 to 3.2 s of CPU per simulated microsecond (cpu_s_per_us of the system run), against the 1.2 s/us that the plan allows, so the system and tracking runs take about 27 to 33 minutes each.
+
+The stage testbench at ss_cold, VLOC 1.0 V, delivers only 0.34 V at 15.7% efficiency, which is not understood yet.
+
+The capacitor arrays of the power stage (doc/power_stage_layout.png) hold 140 units. Magic and KLayout find no DRC error, netgen matches each array against its schematic device, and each array extracts within 0.7% of the schematic's capacitance (flying capacitor 4.294 nF drawn against 4.266 nF at tt, 0.4 V; `make layout`).
 
 ## Bench cell
 
