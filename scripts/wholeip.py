@@ -95,6 +95,11 @@ def rising_edges(time, values, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def logic_rises(table, name):
+    """Rising edges of a logic node of the control domain, at half the local supply."""
+    return rising_edges(column(table, "time"), column(table, name) - 0.5 * column(table, "v(vloc)"), 0.0)
+
+
 # supervision
 
 def reset_high(rst_n, vloc):
@@ -234,7 +239,7 @@ def system_figures(table):
     settle, _ = settling_time(time, column(table, "v(vload)"), release)
     figures["settle_us"] = 1e6 * settle
     figures["vctrl_v"] = average(time, column(table, "v(vctrl)"), *window)
-    clocks = rising_edges(time, column(table, "v(xdut.clk)") - 0.5 * column(table, "v(vloc)"), 0.0)
+    clocks = logic_rises(table, "v(xdut.clk)")
     clocks = clocks[clocks > window[0]]
     if len(clocks) < 2:
         raise MeasureError("the main clock has stopped")
@@ -318,7 +323,7 @@ def tracking_figures(table, tsweep, tpoint, trelease):
     figures["sweep_end_pct"] = 100 * points[-1] / best
     figures["current_ratio"] = supply["current_ratio"]
     vctrl = column(table, "v(vctrl)")
-    strobes = rising_edges(time, column(table, "v(xdut.strobe)") - 0.5 * column(table, "v(vloc)"), 0.0)
+    strobes = logic_rises(table, "v(xdut.strobe)")
     climb = np.interp(strobes[strobes > trelease], time, vctrl)
     if len(climb) < 2:
         raise MeasureError("the climber made no step after release")
@@ -392,11 +397,11 @@ def printed_figures(text):
 def controller_power(folder, vctl, clock_hz, minutes):
     """Power of the controller's kit transistor cells alone at the given supply and clock."""
     deck = bench_deck(ROOT / "benches" / "ctrlpower.spice", {"vctl": f"{vctl:.4f}", "fclk": f"{clock_hz:.6g}"})
-    cpu = run_deck(deck, folder, "ctrlpower", minutes)
+    run_deck(deck, folder, "ctrlpower", minutes)
     figures = printed_figures((Path(folder) / "ctrlpower.log").read_text(errors="replace"))
     if "ctrl_uw" not in figures:
         raise MeasureError("the controller power run printed no ctrl_uw")
-    return figures["ctrl_uw"], cpu
+    return figures["ctrl_uw"]
 
 
 def system_command(minutes, options=""):
@@ -411,7 +416,7 @@ def system_command(minutes, options=""):
     table = read_table(folder / TABLE)
     figures = system_figures(table)
     figures["cpu_s_per_us"] = cpu / (1e6 * column(table, "time")[-1])
-    ctrl_uw, _ = controller_power(folder, figures["vloc_v"], 1e6 * figures["clock_mhz"], minutes)
+    ctrl_uw = controller_power(folder, figures["vloc_v"], 1e6 * figures["clock_mhz"], minutes)
     figures["ctrl_uw"] = ctrl_uw
     figures["control_uw"] = figures["vctl_uw"] + figures["drive_from_vload_uw"] + ctrl_uw
     return figures
