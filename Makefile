@@ -44,7 +44,7 @@ test: controller
 
 # power stage's capacitor arrays: gdstk drawing, kit drc, netgen lvs, magic extraction
 layout: $(VENV)/ready
-	$(PYTHON) scripts/draw_power_stage.py --extract --lvs --drc
+	$(PYTHON) scripts/draw_power_stage.py --extract --lvs --drc --png doc/power_stage_layout.png
 
 logic:
 	mkdir -p build/logic

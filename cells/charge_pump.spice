@@ -129,7 +129,7 @@ xmfoot clamp_foot preset vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
 * 0.38 v across the source resistor, again with opposite temperature slopes
 xmtref top_sense bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 xmtsen top_sense vctrl top_source vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
-xrtop top_source vss vss sky130_fd_pr__res_high_po w=0.35 l=815
+xrtop top_source vss vss sky130_fd_pr__res_high_po w=0.35 l=806
 xmtip top top_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xmtin top top_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 

@@ -16,17 +16,14 @@ xskipa pa skip_n naskip vdrv vss power_stage_nand
 xskipb pb skip_n nbskip vdrv vss power_stage_nand
 xskipr pr skip_n nrskip vdrv vss power_stage_nand
 
-* charge switches, s1 to s4, active high
-* s1, s3 and s5 gates swing to vload, because at vdrv an lvt switch with its source at pv
-* has only 0.7 v of drive and needs three times the width
+* charge switches s1 and s3, transfer switch s5, active high
+* their sources sit at pv, so their gates swing to vhi, the higher of vload and vdrv
 xchga1 naskip chga_1 vhi vss power_stage_inv wn=1 wp=2
 xchga2 chga_1 chga_2 vhi vss power_stage_inv wn=4 wp=8
 xchga3 chga_2 chga vhi vss power_stage_inv wn=10 wp=20
 xchgb1 nbskip chgb_1 vhi vss power_stage_inv wn=1 wp=2
 xchgb2 chgb_1 chgb_2 vhi vss power_stage_inv wn=4 wp=8
 xchgb3 chgb_2 chgb vhi vss power_stage_inv wn=10 wp=20
-
-* transfer switch s5, active high
 xtra1 nbskip tra_1 vhi vss power_stage_inv wn=1 wp=2
 xtra2 tra_1 tra_2 vhi vss power_stage_inv wn=3 wp=6
 xtra3 tra_2 tra vhi vss power_stage_inv wn=10 wp=20
@@ -34,11 +31,11 @@ xtrb1 naskip trb_1 vhi vss power_stage_inv wn=1 wp=2
 xtrb2 trb_1 trb_2 vhi vss power_stage_inv wn=3 wp=6
 xtrb3 trb_2 trb vhi vss power_stage_inv wn=10 wp=20
 
-* middle switch s6, active low, on vdrv
-xtrpa1 nbskip trpa_1 vdrv vss power_stage_inv wn=3 wp=6
-xtrpa2 trpa_1 trpa vdrv vss power_stage_inv wn=16 wp=32
-xtrpb1 naskip trpb_1 vdrv vss power_stage_inv wn=3 wp=6
-xtrpb2 trpb_1 trpb vdrv vss power_stage_inv wn=16 wp=32
+* middle switch s6, active low
+xtrpa1 nbskip trpa_1 vhi vss power_stage_inv wn=3 wp=6
+xtrpa2 trpa_1 trpa vhi vss power_stage_inv wn=16 wp=32
+xtrpb1 naskip trpb_1 vhi vss power_stage_inv wn=3 wp=6
+xtrpb2 trpb_1 trpb vhi vss power_stage_inv wn=16 wp=32
 
 * output switch s7, active low, off level at vload
 xtrpoa1 nbskip trpoa_1 vdrv vss power_stage_inv wn=1 wp=2
@@ -46,28 +43,29 @@ xtrpoa2 trpoa_1 trpoa vhi vss power_stage_inv wn=6 wp=12
 xtrpob1 naskip trpob_1 vdrv vss power_stage_inv wn=1 wp=2
 xtrpob2 trpob_1 trpob vhi vss power_stage_inv wn=6 wp=12
 
-* start-up switches beside s1, s3 and s5, driven from vdrv
-* they run the stage while vload is still too low to drive the main ones
-xchgva1 naskip chgva_1 vdrv vss power_stage_inv wn=1 wp=2
-xchgva2 chgva_1 chgva_2 vdrv vss power_stage_inv wn=2 wp=4
-xchgva3 chgva_2 chgva vdrv vss power_stage_inv wn=10 wp=20
-xchgvb1 nbskip chgvb_1 vdrv vss power_stage_inv wn=1 wp=2
-xchgvb2 chgvb_1 chgvb_2 vdrv vss power_stage_inv wn=2 wp=4
-xchgvb3 chgvb_2 chgvb vdrv vss power_stage_inv wn=10 wp=20
-xtrva1 nbskip trva_1 vdrv vss power_stage_inv wn=1 wp=2
-xtrva2 trva_1 trva_2 vdrv vss power_stage_inv wn=2 wp=4
-xtrva3 trva_2 trva vdrv vss power_stage_inv wn=4 wp=8
-xtrvb1 naskip trvb_1 vdrv vss power_stage_inv wn=1 wp=2
-xtrvb2 trvb_1 trvb_2 vdrv vss power_stage_inv wn=2 wp=4
-xtrvb3 trvb_2 trvb vdrv vss power_stage_inv wn=4 wp=8
+* start-up switches beside s1, s3 and s5, and the drive of s2 and s4
+* the rail is vdrv while vload is low, so these run the stage from the start
+xchgva1 naskip chgva_1 vhi vss power_stage_inv wn=1 wp=2
+xchgva2 chgva_1 chgva_2 vhi vss power_stage_inv wn=2 wp=4
+xchgva3 chgva_2 chgva vhi vss power_stage_inv wn=10 wp=20
+xchgvb1 nbskip chgvb_1 vhi vss power_stage_inv wn=1 wp=2
+xchgvb2 chgvb_1 chgvb_2 vhi vss power_stage_inv wn=2 wp=4
+xchgvb3 chgvb_2 chgvb vhi vss power_stage_inv wn=10 wp=20
+xtrva1 nbskip trva_1 vhi vss power_stage_inv wn=1 wp=2
+xtrva2 trva_1 trva_2 vhi vss power_stage_inv wn=2 wp=4
+xtrva3 trva_2 trva vhi vss power_stage_inv wn=4 wp=8
+xtrvb1 naskip trvb_1 vhi vss power_stage_inv wn=1 wp=2
+xtrvb2 trvb_1 trvb_2 vhi vss power_stage_inv wn=2 wp=4
+xtrvb3 trvb_2 trvb vhi vss power_stage_inv wn=4 wp=8
 
 * reuse switch drive
 xgre1 nrskip gre vdrv vss power_stage_inv wn=1 wp=2
 
-* gate-drive rail, vload behind 48 ohm
+* gate-drive rail, the higher of vload and vdrv
 * the resistor and 50 pf keep the drivers' spikes off vload and let the testbench
 * read the gate-drive current taken from vload
-xrhi vload vhi vss sky130_fd_pr__res_high_po w=10 l=1.5
+xrhi vload vlr vss sky130_fd_pr__res_high_po w=10 l=1.5
+xrail vlr vdrv vhi vss power_stage_rail
 xhicap vss vhi vss vss sky130_fd_pr__nfet_01v8 w=625 l=10
 
 * load-rail limit, trips near 1.6 v
@@ -82,6 +80,21 @@ xcin vss pv vss vss sky130_fd_pr__nfet_01v8_lvt w=41000 l=10 nf=45
 xcout vss vload vss vss sky130_fd_pr__nfet_01v8 w=69000 l=10 nf=75
 
 .ends power_stage
+
+.subckt power_stage_rail vload vdrv vhi vss
+* common-gate comparator, high when vload is 50 mv or more above vdrv
+* the diode side is four times wider, so near balance sense stays low and vdrv keeps the rail
+xmref bias bias vdrv vhi sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+xmsense sense bias vload vhi sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+xrref bias vss vss sky130_fd_pr__res_high_po w=0.35 l=4000
+xrsense sense vss vss sky130_fd_pr__res_high_po w=0.35 l=4000
+xinv1 sense sense_b vhi vss power_stage_inv wn=0.42 wp=0.84
+xinv2 sense_b sense_d vhi vss power_stage_inv wn=0.42 wp=0.84
+
+* rail switches, about 15 ohm at 1.2 v
+xmload vload sense_b vhi vhi sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=15 as=15 pd=105 ps=105
+xmdrv vdrv sense_d vhi vhi sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=7.5 as=7.5 pd=55 ps=55
+.ends power_stage_rail
 
 .subckt power_stage_limit vdd vss vload vbn vref high
 * 4 mohm divider, 0.31 of vload against the 0.5 v reference

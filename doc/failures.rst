@@ -51,6 +51,16 @@ Stage never started
 Deep n-well junction diodes stalled the simulator
    With the kit's pw2dn and ps2dn junctions of 0.76 mm2 on each flying capacitor, ngspice took minutes per microsecond, whether the wells were biased through a resistor or a diode-connected pfet, and whether forward biased or not. Raising chgtol to 3e-13 cured it, but then the phase generator's latches flipped unseen again at 1.5 V. The well junctions are left out of the schematic for now and listed in signoff/pending.
 
+Stage held in a low state at ss_cold
+   With S1, S3 and S5 driven from VLOAD, whose sources sit at PV, the stage had two stable states at ss_cold. In the system run VLOAD reached 1.34 V, a dip of VLOC to 1.05 V skipped a few cycles, VLOAD fell towards 1.0 V, and it then stayed near 0.79 V (15 of 51 decisions wrong, 36.6% efficiency), because with 0.2 V of gate drive the switches hardly conduct (even at 0.6 V ron.csv gives 199 kOhm um for nfet_01v8_lvt at ss, 0 C). The stage testbench at ss_cold and VLOC 1.0 V gave 0.337 V. Three attempts are recorded.
+
+   The first was that design. The second, now in the design, runs every driver of S1 to S6 from vhi, the higher of VLOAD and VLOC, chosen by a small common-gate comparator. The stage testbench then gives 0.558 V at ss_cold with VLOC at 1.0 V and 1.409 V with VLOC at 1.2 V (1.339 V and 81.6% at tt, as before), and the system run at ss_cold reaches 1.084 V at 58.5% efficiency with 9 of 61 decisions wrong, still short of 1.10 V. The low state now lies below VLOC of about 1.1 V.
+
+   The third drove S1, S3 and S5 from a boosted rail, PV plus vhi, made by a cross-coupled doubler with a comparator that stopped it near 1.85 V. On the stage testbench at ss_cold and VLOC 1.0 V it gave 1.394 V at 81% efficiency, and 1.349 V at tt. It was not kept. At a 1 MOhm load the doubler's tops rose to 2.15 V and the rail to 2.0 V, above the 1.95 V that any device may see, because a rising vhi lifts the top held high while the pump stands; with a lower stop (1.7 V), a larger reservoir and a clamp into vhi, the stage testbench ran 2.1 to 2.3 times slower, and the system run at ss_cold did not finish inside its 43 minutes. A boosted rail needs a regulator that bounds PV plus vhi without a comparator working near its threshold every cycle.
+
+Doubler drained its own rail
+   The boosted rail's doubler of the third attempt above was first driven from ph1 and ph3 alone. In ph2 both tops were low, so the output pfet of the top that had just fallen still conducted, and each cycle 30 pF of the rail went back into it. The rail sat at 1.45 V instead of 1.78 V at tt, and the cell delivered 0.28 mA more. Driving the two tops in antiphase cured it.
+
 Bias and supervisor
 -------------------
 
@@ -117,6 +127,9 @@ Input pair's well on a filtered node
 0.4 mV step not decided through the sampler
    The comparator alone resolves 0.1 mV at its input at both the whole-IP and the tight settings, but the sampler delivers only 13 to 79 uV for a 0.4 mV step of VLOAD by the strobe, so the frontend testbench decides it wrongly at every corner. The live filter, the 6 pF hold capacitor and the 9 pF of input gates settle in about 8 us, and the held node follows the input pair's tail through the gate capacitance. Not fixed yet. An auto-zeroed preamplifier would allow small input devices and a smaller hold capacitor.
 
+Auto-zeroed first stage and alternating hold capacitors
+   A second front end was tried for the 0.4 mV decision. The live filter had three small sections (1, 1 and 4 pF behind 100 kOhm each), because the two old sections loaded each other and the attenuator, so the live path's dominant pole sat near 6 us and live reached only two thirds of a step by the strobe. Two 3 pF hold capacitors alternated with chop, one holding while the other tracked live through 500 kOhm, and the comparator's first stage was a small pair behind 1 pF coupling capacitors, auto-zeroed at every strobe. It decided the 0.4 mV step correctly in 11 of the 12 frontend runs (not at ss_cold, tight settings, 1.0 V, where the operating point failed to converge). It was not kept. The offset rose to 9.8 mV (3 sigma, 25 of 30 samples, five outside the bench's span) against 4 mV, because the joined coupling plates float while the stage is zeroed and the switches' charge steps them by about 6 mV; the hold error rose to 3.25 mV at ff_hot and 1.5 V with the default gmin; and the system run at tt with it and the stronger replica did not finish inside 43 minutes, whereas a 120 us probe with the old front end and the stronger replica ran at 4.0 s of CPU per us. The frontend rows stay as they were, with frontend_decision unmet.
+
 Local supply and start-up
 -------------------------
 
@@ -166,7 +179,13 @@ Charge-switch gates at three times PV
    The PV-side switches took their gates from the other half's C2 top. They take them from C1's top (twice PV) now, which costs about 0.1 V of VLOC (tt, 50% AM1: 1.543 to 1.408 V).
 
 Replica stack above 1.95 V at ss_cold
-   At 100% AM1 and 0 C the top of C2 reaches 2.03 V, and 2.11 V with the load at 1 MOhm, because three times Voc exceeds the limit before and while the clamp acts. Not fixed yet.
+   At 100% AM1 and 0 C the top of C2 reached 2.03 V, and 2.11 V with the load at 1 MOhm. The stack floats in every gap between phases, and the netlist gave the bottom plates no capacitance to ground, so the charge of the S5 and S6 gates rising at the end of each transfer lifted the whole stack about 0.35 V above VLOC in every gap. The flying capacitors' well junctions are now in the schematic as estimated capacitors of about 1.2 pF each, which cuts the lift to about 0.06 V, and S7 is wider, so that the top follows VLOC while the stack forms. The top of C2 now reaches 1.80 V at ss_cold with the load at 1 MOhm (replica testbench).
+
+Replica too weak at ff_hot
+   With PV held at 0.47 V at ff, 70 C, the replica's output resistance was about 9 kOhm. S3 took its gate from the other half's C1 top and so had only PV of gate drive, about 6 kOhm, and C2 never recharged in its third of a period. S1n and S3 take their gates from the other half's C2 top again, which S7 holds near VLOC and which stays below 1.80 V now that the stack no longer lifts. The transfer switches are wider, and MIM capacitors over the MOS capacitors add 37% of capacitance on the same area. The output resistance is about 2.5 kOhm, near the capacitors' 1/(fC) limit, and VLOC is 1.24 V under 67 uA with PV at 0.47 V (a deck of the replica alone, not a row).
+
+Replica does not start at 20% AM1
+   At a Voc of 0.43 to 0.50 V the ring and the drive rail run from PV. The ground switches S2 and S4 then see less than 0.5 V of gate drive (over 10 kOhm at tt), and the ring's edges take about 0.3 us. C2's bottom plate never reaches ground, S1p stays off, and VLOC stops at 0.20 V at tt, 0.22 V at ff_hot and 0.06 V at ss_cold. Not fixed. Ground switches gated from the other half's C2 bottom, which sits at twice PV during its transfer, are a candidate.
 
 Whole IP
 --------
@@ -190,4 +209,4 @@ Whole-IP runs timed out
    At ngspice's default tolerances the system run did not finish 600 us in 28 minutes. At reltol 2e-3, chgtol 1e-13 and vntol 1e-5 it takes about 27 minutes at tt, so its time limit is 43 minutes and the runs are listed under speed in signoff/pending.
 
 VLOC at 1.03 V at ff_hot
-   At ff, 70 C and 100% AM1 the control draws 59 uW and the replica holds VLOC at only 1.03 V, against the 1.10 V budget and at the vloc_low threshold. The stage then skips cycles on and off, and the load voltage (1.14 V) does not settle inside 1%. Not fixed yet.
+   At ff, 70 C and 100% AM1 the control draws 59 uW and the replica holds VLOC at only 1.03 V, against the 1.10 V budget and at the vloc_low threshold. The stage then skips cycles on and off, and the load voltage (1.14 V) does not settle inside 1%. The cause was the replica's weak charge switches (Replica too weak at ff_hot, under Local supply and start-up).
