@@ -132,7 +132,7 @@ The first cut was read block by block and its decks were rerun on copies with th
      - The replica's phase generator stopped in its middle phase after the hand-over, with VLOC at 0.82 V for good.
      - high
      - No hand-over. The start-up ring clocks the replica for good, on a rail that moves from PV to VLOC.
-     - cold_start and cold_start_resets at every corner, the coldramp testbench (light ramped in over 300 us), and the coldstart deck at 5, 10 and 20 ns time steps (`make timesteps`, runs/timesteps.md).
+     - cold_start and cold_start_resets at every corner, the coldramp testbench (light ramped in over 300 us), and the coldstart deck at 5, 10 and 20 ns time steps (`make timesteps`, runs/timesteps.md, not run yet and listed under timesteps in signoff/pending).
    * - 15
      - The replica's drive rail, its clamp and the start-up drivers drew 2.9 uA from VLOC outside the VCTL meter.
      - low

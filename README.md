@@ -20,32 +20,36 @@ alrtripler is a hard IP on SKY130 that lifts one 1 cm2 amorphous-silicon cell ne
 
 ## Results
 
-Every figure below is from the schematic (the power stage's capacitor arrays are drawn, LVS-matched and extracted, but the whole-IP runs still use the schematic stage with its estimated well junctions) with the bench cell described under Bench cell. The figures come from one run of .ci/run on a clean clone, whose decks and logs are in build/signoff/alrtripler/spec/BENCH/CORNER/; `signoff sim signoff/alrtripler.toml BENCH --corner CORNER` repeats one. Rows that are not met are listed in signoff/pending with their figures.
+Every figure below is from the schematic, with the bench cell described under Bench cell. The power stage is drawn and extracted, but the whole-IP runs still use the schematic stage with its estimated well junctions. The figures come from one run of .ci/run on a clean clone of the commit that this table was written for, whose decks and logs are in build/signoff/alrtripler/spec/BENCH/CORNER/; `signoff sim signoff/alrtripler.toml BENCH --corner CORNER` repeats one. Rows that are not met are listed in signoff/pending with their figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| load_voltage (vload_v) | >= 1.10 V | 1.302 V | 0.791 V, not met | 1.140 V | system, 100% AM1 |
-| efficiency (efficiency_pct) | >= 50% | 77.4% | 36.6%, not met | 75.3% | system |
-| settle_time (settle_us) | <= 400 us | not settled (579) | not settled (568) | not settled (582) | system |
-| control_power (control_uw) | <= 120 uW | 49.6 uW | 43.2 uW | 59.4 uW | system |
-| charge_ratio (current_ratio) | >= 3.0 | 3.37 | 3.63 | 3.38 | system |
-| decisions (wrong_decisions) | 0 | 3 of 25, not met | 15 of 51, not met | 1 of 22, not met | system |
-| tracking (ratio_pct) | >= 97% | 97.8% | | | tracking |
-| tracking_mismatch (ratio_pct) | >= 97%, 6 samples | 94.4 to 99.0%, not met | | | tracking |
-| cold_start (vloc_up_us) | <= 200 us | 33.5 us | 44.7 us | 43.5 us | coldstart, 50% AM1 |
-| cold_start_low_light (stretch) | <= 200 us | VLOC 0.57 V at most | 0.16 V | 0.33 V | coldstart, 20% AM1 |
-| cold_ramp_supply (vloc_end_v) | >= 1.0 V | 1.044 V | 1.078 V | 1.027 V | coldramp, 0 to 50% AM1 over 300 us |
-| light_load_rail (vload_max_v) | <= 1.95 V | 1.728 V | 1.765 V | 1.626 V | lightload, 1 MOhm |
-| light_load_supply (vloc_max_v) | <= 1.8 V | 1.671 V | 1.697 V | 1.330 V | lightload |
+| load_voltage (vload_v) | >= 1.10 V | 1.355 V | 1.413 V | 1.182 V | system, 100% AM1 |
+| efficiency (efficiency_pct) | >= 50% | 82.7% | 83.2% | 73.6% | system |
+| settle_time (settle_us) | <= 400 us | 37.7 us | 429 us, not met | not settled (584), not met | system |
+| control_power (control_uw) | <= 120 uW | 48.8 uW | 36.3 uW | 93.4 uW | system |
+| charge_ratio (current_ratio) | >= 3.0 | 3.31 | 3.24 | 3.58 | system |
+| decisions (wrong_decisions) | 0 | 0 of 11 | 12 of 59, not met | 10 of 45, not met | system |
+| tracking (ratio_pct) | >= 97% | 95.6%, not met | | | tracking |
+| tracking_sweep_end (sweep_end_pct) | <= 94% | 95.6%, not met | | | tracking |
+| tracking_mismatch (ratio_pct) | >= 97%, 6 samples | 93.5 to 96.5%, not met | | | tracking |
+| cold_start (vloc_up_us) | <= 200 us | 27.2 us | 34.9 us | 33.0 us | coldstart, 50% AM1 |
+| cold_start_low_light (stretch) | <= 200 us | VLOC 0.57 V at most | 0.16 V | 0.28 V | coldstart, 20% AM1 |
+| cold_ramp_supply (vloc_end_v) | >= 1.0 V | 1.060 V | 1.057 V | 1.029 V | coldramp, 0 to 50% AM1 over 300 us |
+| light_load_rail (vload_max_v) | <= 1.95 V | 1.723 V | 1.766 V | 1.640 V | lightload, 1 MOhm |
+| light_load_supply (vloc_max_v) | <= 1.8 V | 1.682 V | 1.719 V | 1.540 V | lightload |
 | clock_low_min, clock_low_max | <= 225 kHz, >= 800 kHz | met | met | met | clockspan, VLOC 1.0 and 1.5 V (66 to 144 kHz, 1116 to 2502 kHz) |
 | clock_high_min, clock_high_max | <= 0.8 MHz, >= 2.6 MHz | met | met | met | clockspan (0.25 to 0.70 MHz, 2.78 to 7.11 MHz) |
 | bias_start (start_us) | <= 20 us | met | met | met | biasstart, 0 to 0.21 us |
 | comparator_offset (offset_mv) | <= 4 mV, 3 sigma | 3.50 mV | | | offset, 30 samples |
-| reuse_gain (reuse_gain_pct) | >= 1 point | 5.9 points (82.0% against 76.1%) | 1.4 points | 7.5 points | stage, VCTRL 0.55 V |
+| frontend_decision (cmp_correct) | 1 | 0, not met | 0, not met | 0, not met | frontend, 0.4 mV step, both settings and supplies |
+| hold_error (hold_error_mv) | <= 0.1 mV | met | 0.102 mV, not met | met | frontend, 284 us step |
+| frontend_top (top_v) | 0.80 to 0.90 V | met | met | met | frontend, 0.802 to 0.896 V |
+| reuse_gain (reuse_gain_pct) | >= 1 point | 5.9 points (81.6% against 75.7%) | 2.4 points | 7.7 points | stage, VCTRL 0.55 V |
 
-In the system run at tt PV sits at 0.501 V and VLOC at 1.13 V, rst_n is released at 21 us and never falls, and the efficiency stays below its lossless bound VLOAD / (3 PV) of 86.6%. At ss_cold the comparator misjudges differences of a few mV, and the climber runs the clock to the top of the range (VCTRL 0.83 V, 3.4 MHz), where the stage delivers little. At ff_hot the replica holds VLOC at only 1.03 V under 59 uW of control. The whole-IP runs take 2.2 to 3.2 s of CPU per simulated microsecond (cpu_s_per_us of the system run), against the 1.2 s/us that the plan allows, so the system and tracking runs take about 27 to 33 minutes each.
+In the system run at tt PV sits at 0.498 V and VLOC at 1.39 V, rst_n is released at 17 us and never falls, VLOAD settles 38 us after it, and the efficiency stays below its lossless bound VLOAD / (3 PV) of 90.8%. At ss_cold VLOAD is 1.41 V at 83.2%, but the comparator misjudges 12 of 59 differences above 1 mV, so the climber wanders inside a few percent of the maximum and leaves the 1% band 429 us after release. At ff_hot VLOC sits at 1.17 V under 93 uW of control and dips to 0.79 V at the first cycles, and 10 of 45 decisions are wrong. The whole-IP runs take 4.9 to 6.0 s of CPU per simulated microsecond on a fully loaded machine (cpu_s_per_us of the system run), against the 1.2 s/us that the plan allows, so the system and tracking runs take 50 to 60 minutes each in the ci run.
 
-The stage testbench at ss_cold, VLOC 1.0 V, delivers only 0.34 V at 15.7% efficiency, which is not understood yet.
+The switches S1, S3 and S5 have their sources at PV, and their drivers run from the higher of VLOAD and VLOC. The stage testbench, which holds VLOC at 1.0 V, therefore delivers only 0.558 V at ss_cold (27.5%), while the whole IP, whose replica holds VLOC near 1.4 V, delivers 1.41 V there (doc/failures.rst, Stage held in a low state at ss_cold).
 
 The whole power stage is drawn (doc/power_stage_layout.png, `make layout`): scripts/draw_power_stage.py reads cells/power_stage.spice and draws every kit device, with the flying capacitors, Cin, Cout and the rail capacitor as arrays of 142 units and halves A and B as mirror images, in one row of 9.5 by 0.74 mm (7.0 mm2). Magic and KLayout find no DRC error, netgen matches the stage against cells/power_stage.spice without the estimated well capacitors, and each array extracts within 0.9% of the schematic's capacitance (flying capacitor 4.294 nF drawn against 4.266 nF at tt, 0.4 V). The whole-IP runs still use the schematic stage, for the reasons listed under power_stage_layout in signoff/pending.
 
@@ -55,7 +59,7 @@ benches/pv_cell.spice is a single-diode model generated by scripts/fit_pv_cell.p
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. The first runs the main job, the whole IP from 0 V at 100% AM1 and the typical corner, and prints VLOAD, efficiency, PV power, control power, settling time and the comparator's decisions. It takes about 40 minutes on one core. The second runs the tests, and .ci/run calls it. Both build the Python venv (build/venv, from scripts/requirements.txt) and the controller's views from source first.
+Two commands do all the set-up on a fresh machine. The first runs the main job, the whole IP from 0 V at 100% AM1 and the typical corner, and prints VLOAD, efficiency, PV power, control power, settling time and the comparator's decisions. It takes about 45 minutes on one core. The second runs the tests, and .ci/run calls it. Both build the Python venv (build/venv, from scripts/requirements.txt) and the controller's views from source first.
 
 ```
 make system
