@@ -20,7 +20,7 @@ alrtripler is a hard IP on SKY130 that lifts one 1 cm2 amorphous-silicon cell ne
 
 ## Results
 
-Every figure below is from the schematic, with the bench cell described under Bench cell. The power stage is drawn and extracted, but the whole-IP runs still use the schematic stage with its estimated well junctions. The figures come from one run of .ci/run on a clean clone of the commit that this table was written for, whose decks and logs are in build/signoff/alrtripler/spec/BENCH/CORNER/; `signoff sim signoff/alrtripler.toml BENCH --corner CORNER` repeats one. Rows that are not met are listed in signoff/pending with their figures.
+Every figure below is from the schematic, with the bench cell described under Bench cell. The power stage is drawn and extracted, but the whole-IP runs still use the schematic stage with its estimated well junctions. The figures come from one run of .ci/run on a clean clone of commit 539e6a4, which differs from the commit that wrote this table only in this README, signoff/pending and doc/design_review.rst, and whose decks and logs are in build/signoff/alrtripler/spec/BENCH/CORNER/; `signoff sim signoff/alrtripler.toml BENCH --corner CORNER` repeats one. Rows that are not met are listed in signoff/pending with their figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
