@@ -862,26 +862,27 @@ def extract(gds, capacitor):
 
 
 def check_lvs(gds, capacitor):
-    folder = gds.parent / "lvs" / capacitor.name
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("array.spice", "lvs_report.txt"):
-        (folder / stale).unlink(missing_ok=True)
-    magic(MAGIC_LVS.format(gds=f"../../{gds.name}", cell=capacitor.name, netlist="array.spice"),
-          folder, "extract")
     pins = "top bottom well" if capacitor.deep_well else "top bottom"
-    (folder / "reference.spice").write_text(REFERENCE.format(
-        instance=capacitor.instance, cell=capacitor.name, pins=pins, device=schematic_capacitor(capacitor)[0]))
-    run(["netgen", "-batch", "lvs", f"array.spice {capacitor.name}_flat", f"reference.spice {capacitor.name}",
-         str(NETGEN_SETUP), "lvs_report.txt"], folder, "netgen.log")
-
-    matched, verdict, text, report = netgen_verdict(folder)
+    reference = REFERENCE.format(instance=capacitor.instance, cell=capacitor.name, pins=pins,
+                                 device=schematic_capacitor(capacitor)[0])
+    matched, verdict, text, report = netgen_lvs(gds, capacitor.name, "array.spice", reference)
     merged = re.search(r"^\S+ \((\d+)->(\d+)\)", text, re.M)
     devices = f"{merged.group(1)} devices merged into {merged.group(2)}" if merged else "no devices merged"
     print(f"netgen lvs of {capacitor.name} against {capacitor.instance}, {devices}: {verdict}", report)
     return matched
 
 
-def netgen_verdict(folder):
+def netgen_lvs(gds, cell, layout_netlist, reference):
+    """Magic's lvs extraction of cell from gds against the reference text, by netgen."""
+    folder = gds.parent / "lvs" / cell
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in (layout_netlist, "lvs_report.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    magic(MAGIC_LVS.format(gds=f"../../{gds.name}", cell=cell, netlist=layout_netlist), folder, "extract")
+    (folder / "reference.spice").write_text(reference)
+    run(["netgen", "-batch", "lvs", f"{layout_netlist} {cell}_flat", f"reference.spice {cell}",
+         str(NETGEN_SETUP), "lvs_report.txt"], folder, "netgen.log")
+
     # netgen exits 0 on a mismatch, so only its report's last verdict counts
     report = folder / "lvs_report.txt"
     text = report.read_text() if report.exists() else ""
@@ -892,7 +893,6 @@ def netgen_verdict(folder):
     return matched, verdicts[-1].strip(), text, report
 
 
-
 STAGE_REFERENCE = """* cells/power_stage.spice flattened to kit devices
 .subckt {cell} {pins}
 {devices}
@@ -901,18 +901,9 @@ STAGE_REFERENCE = """* cells/power_stage.spice flattened to kit devices
 
 
 def check_stage_lvs(gds, netlist, skipped):
-    folder = gds.parent / "lvs" / TOP
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("stage.spice", "lvs_report.txt"):
-        (folder / stale).unlink(missing_ok=True)
-    magic(MAGIC_LVS.format(gds=f"../../{gds.name}", cell=TOP, netlist="stage.spice"), folder, "extract")
     devices = reference_netlist(netlist, TOP, {port: port for port in netlist[TOP].ports}, {}, "", [])
-    (folder / "reference.spice").write_text(STAGE_REFERENCE.format(
-        cell=TOP, pins=" ".join(netlist[TOP].ports), devices="\n".join(devices)))
-    run(["netgen", "-batch", "lvs", f"stage.spice {TOP}_flat", f"reference.spice {TOP}",
-         str(NETGEN_SETUP), "lvs_report.txt"], folder, "netgen.log")
-
-    matched, verdict, _, report = netgen_verdict(folder)
+    reference = STAGE_REFERENCE.format(cell=TOP, pins=" ".join(netlist[TOP].ports), devices="\n".join(devices))
+    matched, verdict, _, report = netgen_lvs(gds, TOP, "stage.spice", reference)
     print(f"netgen lvs of {TOP} against cells/power_stage.spice, {len(devices)} kit devices, "
           f"ideal elements left out: {' '.join(sorted(set(skipped)))}: {verdict}", report)
     return matched
