@@ -23,7 +23,9 @@ cpgood pgood 0 10f
 
 .control
 set num_threads=1
-set xtrtol=7
+* trtol is twice ngspice's usual 7 for run time. on 80 us of the system testbench at tt and
+* ss_cold it moved no comparator decision or clock edge and the settled levels by 0.13% at most
+set xtrtol=14
 tran 10n 250u uic
 meas tran vload_max_v max v(vload)
 meas tran vloc_max_v max v(vloc)

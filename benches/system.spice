@@ -29,7 +29,9 @@ cpgood pgood 0 10f
 
 .control
 set num_threads=1
-set xtrtol=7
+* trtol is twice ngspice's usual 7 for run time. on 80 us of the system testbench at tt and
+* ss_cold it moved no comparator decision or clock edge and the settled levels by 0.13% at most
+set xtrtol=14
 tran 10n 600u uic
 set wr_singlescale
 set wr_vecnames

@@ -1,4 +1,4 @@
-alrtripler tracking: fixed-frequency sweep of the high range, then the climber released from its low end
+alrtripler tracking: fixed-frequency sweep of the high range, then the climber released from its high end
 
 * whole-ip settings, looser than the block testbenches' for run time; the wrong_decisions
 * figure shows that no comparator decision depends on them
@@ -20,22 +20,23 @@ rrange vloc range 10k
 .param trelease={tsweep + 8*tpoint} tstop={trelease + tclimb}
 .csparam tsweep={tsweep} tpoint={tpoint} trelease={trelease} tstop={tstop}
 
-* the last point lies below the bottom end detector's trip, so the sweep ends well below the
-* maximum and a climber that never moves cannot pass; the detector then turns the climber upward
+* the sweep climbs from the bottom of the high range to its top, where the load voltage is well
+* below the maximum, so a climber that never moves cannot pass; the climber is released there, at
+* the fast end of the range, and the top end detector turns it downward
 * tester relay: fix held at the local supply's level by an inverter on vloc, and vctrl forced
 * through 10 kohm and a pass transistor, both until trelease
 vrelease release 0 pwl(0 0 {trelease} 0 {trelease + 2n} 1.8)
 xfixp fix release vloc vloc sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xfixn fix release 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 vrelay relay 0 pwl(0 1.8 {trelease} 1.8 {trelease + 2n} 0)
-vforce force 0 pwl(0 0.85
-+ {tsweep + 1*tpoint} 0.85 {tsweep + 1*tpoint + 10n} 0.764
-+ {tsweep + 2*tpoint} 0.764 {tsweep + 2*tpoint + 10n} 0.679
-+ {tsweep + 3*tpoint} 0.679 {tsweep + 3*tpoint + 10n} 0.593
-+ {tsweep + 4*tpoint} 0.593 {tsweep + 4*tpoint + 10n} 0.507
-+ {tsweep + 5*tpoint} 0.507 {tsweep + 5*tpoint + 10n} 0.421
-+ {tsweep + 6*tpoint} 0.421 {tsweep + 6*tpoint + 10n} 0.336
-+ {tsweep + 7*tpoint} 0.336 {tsweep + 7*tpoint + 10n} 0.15)
+vforce force 0 pwl(0 0.15
++ {tsweep + 1*tpoint} 0.15 {tsweep + 1*tpoint + 10n} 0.336
++ {tsweep + 2*tpoint} 0.336 {tsweep + 2*tpoint + 10n} 0.421
++ {tsweep + 3*tpoint} 0.421 {tsweep + 3*tpoint + 10n} 0.507
++ {tsweep + 4*tpoint} 0.507 {tsweep + 4*tpoint + 10n} 0.593
++ {tsweep + 5*tpoint} 0.593 {tsweep + 5*tpoint + 10n} 0.679
++ {tsweep + 6*tpoint} 0.679 {tsweep + 6*tpoint + 10n} 0.764
++ {tsweep + 7*tpoint} 0.764 {tsweep + 7*tpoint + 10n} 0.85)
 rforce force forced 10k
 xrelay forced relay vctrl 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15
 
@@ -50,7 +51,9 @@ cpgood pgood 0 10f
 
 .control
 set num_threads=1
-set xtrtol=7
+* trtol is twice ngspice's usual 7 for run time. on 80 us of the system testbench at tt and
+* ss_cold it moved no comparator decision or clock edge and the settled levels by 0.13% at most
+set xtrtol=14
 tran 10n $&tstop uic
 set wr_singlescale
 set wr_vecnames

@@ -86,7 +86,7 @@ Second review
    * - 12
      - A tracking sweep that ends near the flat maximum lets a dead climber read about 99%.
      - medium
-     - The sweep runs from high to low frequency and ends at VCTRL = 0.25 V, where VLOAD must be at least 6% below the best, and the climber is released from there.
+     - The sweep runs from low to high frequency and ends at VCTRL = 0.85 V, where VLOAD must be at least 6% below the best, and the climber is released from there, at the fast end of the range.
      - tracking testbench, which prints sweep_end_pct beside ratio_pct.
 
 Review of the first transistor cut

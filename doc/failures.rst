@@ -125,7 +125,7 @@ Input pair's well on a filtered node
    With the pair's well on its tail through a 25 us filter, or on vdd through 10 us, the held node drooped 2.4 to 5.2 mV (VLOAD-referred) per 284 us. The well is back on the tail.
 
 0.4 mV step not decided through the sampler
-   The comparator alone resolves 0.1 mV at its input at both the whole-IP and the tight settings, but the sampler delivers only 13 to 79 uV for a 0.4 mV step of VLOAD by the strobe, so the frontend testbench decides it wrongly at every corner. The live filter, the 6 pF hold capacitor and the 9 pF of input gates settle in about 8 us, and the held node follows the input pair's tail through the gate capacitance. Not fixed yet. An auto-zeroed preamplifier would allow small input devices and a smaller hold capacitor.
+   The comparator alone resolves 0.1 mV at its input at both the whole-IP and the tight settings, but the sampler delivers only 13 to 79 uV for a 0.4 mV step of VLOAD by the strobe, so the frontend testbench decides it wrongly at every corner. The live filter, the 6 pF hold capacitor and the 9 pF of input gates settle in about 8 us, and the held node follows the input pair's tail through the gate capacitance. The three sampler changes below (a dummy on live, a 12 pF hold and a capacitor inside the attenuator) fixed it: the frontend testbench decides the step correctly in all 12 runs, with at least 9 uV of live-minus-held difference at the strobe (ss_cold, 1.5 V).
 
 Auto-zeroed first stage and alternating hold capacitors
    A second front end was tried for the 0.4 mV decision. The live filter had three small sections (1, 1 and 4 pF behind 100 kOhm each), because the two old sections loaded each other and the attenuator, so the live path's dominant pole sat near 6 us and live reached only two thirds of a step by the strobe. Two 3 pF hold capacitors alternated with chop, one holding while the other tracked live through 500 kOhm, and the comparator's first stage was a small pair behind 1 pF coupling capacitors, auto-zeroed at every strobe. It decided the 0.4 mV step correctly in 11 of the 12 frontend runs (not at ss_cold, tight settings, 1.0 V, where the operating point failed to converge). It was not kept. The offset rose to 9.8 mV (3 sigma, 25 of 30 samples, five outside the bench's span) against 4 mV, because the joined coupling plates float while the stage is zeroed and the switches' charge steps them by about 6 mV; the hold error rose to 3.25 mV at ff_hot and 1.5 V with the default gmin; and the system run at tt with it and the stronger replica did not finish inside 43 minutes, whereas a 120 us probe with the old front end and the stronger replica ran at 4.0 s of CPU per us. The frontend rows stay as they were, with frontend_decision unmet.
@@ -187,6 +187,15 @@ Replica too weak at ff_hot
 Replica does not start at 20% AM1
    At a Voc of 0.43 to 0.50 V the ring and the drive rail run from PV. The ground switches S2 and S4 then see less than 0.5 V of gate drive (over 10 kOhm at tt), and the ring's edges take about 0.3 us. C2's bottom plate never reaches ground, S1p stays off, and VLOC stops at 0.20 V at tt, 0.22 V at ff_hot and 0.06 V at ss_cold. Not fixed. Ground switches gated from the other half's C2 bottom, which sits at twice PV during its transfer, are a candidate.
 
+Switch charge on the live node
+   Live had no dummy switch, so the sampling switch's charge pulled it down by about 20 uV as the sample ended (more at 1.5 V). Live recovered only through its slow filter, and the comparator saw the wrong sign for the first step. A dummy switch now sits on live as well as on held.
+
+Held followed live through the input pair
+   Held couples to the input pair's tail through the pair's gate-to-well capacitance, about 26 pF estimated from the waveforms. With a 6 pF hold it moved by a third to a half of live's motion after a step. The hold is now 12 pF, which cuts that to between a tenth and two fifths. At 16 to 24 pF the sampling took so much from live that after a reversal the difference at the strobe kept the last step's sign at ss_cold.
+
+Live ripple seen as an offset by the lagging comparator
+   Held is a snapshot at one phase of the ripple, while the comparator, with a latency of about 3.5 us from input reversal to decision node, follows live's mean. Live carried 39 to 52 uV peak to peak of ripple, enough to flip the first decision at 1.5 V. A 6 pF capacitor at the midpoint of the attenuator's top resistor cuts the ripple five- to eightfold without adding series resistance to the live path. The comparator's latency is left as it is, because its 2 uW power limit and 4 mV offset limit leave little room, and it is the likely cause of the wrong whole-IP decisions at ss_cold and ff_hot, where live moves 0.26 to 0.68 mV within 2 us of the strobe.
+
 Whole IP
 --------
 
@@ -210,3 +219,18 @@ Whole-IP runs timed out
 
 VLOC at 1.03 V at ff_hot
    At ff, 70 C and 100% AM1 the control draws 59 uW and the replica holds VLOC at only 1.03 V, against the 1.10 V budget and at the vloc_low threshold. The stage then skips cycles on and off, and the load voltage (1.14 V) does not settle inside 1%. The cause was the replica's weak charge switches (Replica too weak at ff_hot, under Local supply and start-up).
+
+Climber released at the slow end of the tracking sweep
+   The tracking testbench swept VCTRL downward and released the climber at 0.15 V, where the generator's floor current holds the clock near 0.3 MHz. The load voltage there was 95.6% of the sweep's best (at most 94% is allowed), and the climber made only 11 steps of about 50 us in its 400 us and ended at 95.6%. The sweep now climbs from 0.15 to 0.85 V, whose point reads about 91% of the best, and the climber is released at the fast end, where a step takes about 5 us.
+
+Tracking runs timed out with the release at the fast end
+   With the climber near the maximum at about 1 MHz instead of 0.3 MHz for its 420 us, the seven tracking runs did not finish inside 75 minutes with ten simulations on eight cores. The testbench's time limit is now 100 minutes, the whole-IP testbenches run at trtol 14 (below), and the run time stays listed under speed in signoff/pending.
+
+Whole-IP runs spent their time in the transistors
+   On the system testbench at tt from 0 V to 80 us (one ngspice thread), 76% of the CPU time went into the device loads, 12% into KLU factorisation and 4% into the solves. The Icarus co-simulation took 0.03% and exchanged 142 clock events and at most five other events per port in 50 us. Each time point took 7.3 Newton iterations and a third of the points were rejected for truncation error. None reached the iteration limit, since itl4=30 gave the same run bit for bit. About 31% of the points fall within 150 ns of an edge of the start-up oscillator that keeps clocking the replica, and the rest around the stage's phases. A largest step of 5, 20 or 2.5 ns in place of 10 ns changed the Newton iterations by -9%, +7% and +7%, so the step limit stays at 10 ns. With trtol at 14 in place of 7 the iterations fell by 42% at tt and 35% at ss_cold, every comparator decision and clock edge stayed, and VLOAD, VLOC and the cell current over the last 20 us moved by at most 0.13%. On the light-load testbench (0 to 100 us at tt) the iterations fell by 26% and the maxima and end averages moved by at most 0.45%. The whole-IP testbenches now set xtrtol=14. The system run still does not meet the 1.2 s/us budget (2.1 to 2.9 s/us on the probe).
+
+Stage start at ss_cold moved by a clock cycle
+   At ss_cold the stage started 0.65 us earlier with trtol 10 and 1.1 us earlier with trtol 14 (VLOAD passing 0.5 V at 35.8 and 35.3 us against 36.4 us), so the 40 to 60 us averages of VLOAD and the cell current moved by up to 1.4%. A run with the tighter 2.5 ns step limit moved them by 1.0% and started the stage at 35.6 us, so the start-up instant at ss_cold is known only to about a microsecond at the whole-IP tolerances. The settled figures and the reset release (within 31 ns) are not affected.
+
+Comparator master latch flipped between two time points
+   On the system testbench at tt with a 5 ns step limit, the comparator's master latch held 1.38 V for 180 ns with the strobe high and its input steady, then fell to 0 V within one 3.3 ns time point at 60.36 us while no saved node moved. The read decision came out rising with live 37.8 mV below held, the climber took the other branch, and VCTRL ended 23% lower. The same probe at 10 ns and 2.5 ns kept the state. The latch nodes are a few femtofarads, so at chgtol 1e-13 the truncation-error test does not see a jump on them, and Newton most likely settled in the latch's other stable state. This breaks the rule that no latch decision may depend on the simulator settings, and is open for the comparator.
