@@ -3,18 +3,14 @@
 .subckt sampler vdd vss vload sample chop inp inn
 
 * attenuator, 1/4
-* the capacitor at the top resistor's midpoint (129 kohm, 0.8 us) cuts live's ripple five- to
-* eightfold at 1.8 mhz without adding resistance in series with the live path
-xrtop1 vload middle vss sky130_fd_pr__res_high_po w=0.35 l=225
-xcmiddle middle vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
-xrtop2 middle tap vss sky130_fd_pr__res_high_po w=0.35 l=225
+xrtop vload tap vss sky130_fd_pr__res_high_po w=0.35 l=450
 xrbot tap vss vss sky130_fd_pr__res_high_po w=0.35 l=150
 
 * live average, two sections
 * the comparator follows live's mean while held is a snapshot, so live's ripple must be small
 * at its sampling phase too: two sections (1.1 and 1.8 us alone) leave 0.05 mv of a 50 mv
-* ripple at 1.8 mhz. the 30 pf is large against the hold side only as far as the 12 pf hold
-* allows: sampling still takes about a third of the last difference from live.
+* ripple at 1.8 mhz. the 30 pf is large against the hold side (6 pf plus the comparator's
+* input gate) so that sampling moves live by little.
 xcfirst tap vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xrsecond tap live vss sky130_fd_pr__res_high_po w=0.35 l=60
 xclive1 live vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -28,14 +24,7 @@ xclive3 live vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * side is the smaller one, a little more than half its channel (l=0.42 against 0.3).
 xmsw live sample held live sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.22 as=0.22 pd=2.2 ps=2.2
 xmdum held sample_b held live sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.42 ad=0.11 as=0.11 pd=1.4 ps=1.4
-* live needs a dummy of its own: the switch's charge dropped live by about 20 uv at 1.5 v as
-* it opened, and the slow live path then showed the comparator the wrong sign for microseconds
-xmdumlive live sample_b live live sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.11 as=0.11 pd=1.4 ps=1.4
-* held couples to the input pair's tail, which follows the inputs' common mode, through the
-* pair's gate-to-well capacitance. with 6 pf held moved by a third to a half of live's motion
-* after a step, with 12 pf by a tenth to two fifths. more would take too large a share of live
-* when sampling, which then shows as the last step's sign after a reversal.
-xchold held vss sky130_fd_pr__cap_mim_m3_1 w=78 l=78
+xchold held vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xmsbp sample_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xmsbn sample_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 

@@ -125,10 +125,13 @@ Input pair's well on a filtered node
    With the pair's well on its tail through a 25 us filter, or on vdd through 10 us, the held node drooped 2.4 to 5.2 mV (VLOAD-referred) per 284 us. The well is back on the tail.
 
 0.4 mV step not decided through the sampler
-   The comparator alone resolves 0.1 mV at its input at both the whole-IP and the tight settings, but the sampler delivers only 13 to 79 uV for a 0.4 mV step of VLOAD by the strobe, so the frontend testbench decides it wrongly at every corner. The live filter, the 6 pF hold capacitor and the 9 pF of input gates settle in about 8 us, and the held node follows the input pair's tail through the gate capacitance. The three sampler changes below (a dummy on live, a 12 pF hold and a capacitor inside the attenuator) fixed it: the frontend testbench decides the step correctly in all 12 runs, with at least 9 uV of live-minus-held difference at the strobe (ss_cold, 1.5 V).
+   The comparator alone resolves 0.1 mV at its input at both the whole-IP and the tight settings, but the sampler delivers only 13 to 79 uV for a 0.4 mV step of VLOAD by the strobe, so the frontend testbench decides it wrongly at every corner. The live filter, the 6 pF hold capacitor and the 9 pF of input gates settle in about 8 us, and the held node follows the input pair's tail through the gate capacitance. Not fixed yet. Two more attempts follow.
 
 Auto-zeroed first stage and alternating hold capacitors
    A second front end was tried for the 0.4 mV decision. The live filter had three small sections (1, 1 and 4 pF behind 100 kOhm each), because the two old sections loaded each other and the attenuator, so the live path's dominant pole sat near 6 us and live reached only two thirds of a step by the strobe. Two 3 pF hold capacitors alternated with chop, one holding while the other tracked live through 500 kOhm, and the comparator's first stage was a small pair behind 1 pF coupling capacitors, auto-zeroed at every strobe. It decided the 0.4 mV step correctly in 11 of the 12 frontend runs (not at ss_cold, tight settings, 1.0 V, where the operating point failed to converge). It was not kept. The offset rose to 9.8 mV (3 sigma, 25 of 30 samples, five outside the bench's span) against 4 mV, because the joined coupling plates float while the stage is zeroed and the switches' charge steps them by about 6 mV; the hold error rose to 3.25 mV at ff_hot and 1.5 V with the default gmin; and the system run at tt with it and the stronger replica did not finish inside 43 minutes, whereas a 120 us probe with the old front end and the stronger replica ran at 4.0 s of CPU per us. The frontend rows stay as they were, with frontend_decision unmet.
+
+Sampler with a live dummy, a 12 pF hold and a filtered attenuator
+   The third attempt at the 0.4 mV decision changed the sampler alone. Live had no dummy switch, so the sampling switch's charge pulled it down by about 20 uV as the sample ended, and a dummy was added on live. Held couples to the input pair's tail through the pair's gate-to-well capacitance (about 26 pF, estimated from the waveforms), and with 6 pF it moved by a third to a half of live's motion after a step, so the hold became 12 pF. Held is a snapshot at one phase of the ripple while the comparator, whose latency from an input reversal to its decision node is about 3.5 us, follows live's mean, so a 6 pF capacitor was placed at the midpoint of the attenuator's top resistor, which cut live's ripple five- to eightfold. The frontend testbench then decided the step correctly in all 12 runs, hold_error was met at every corner and the offset stayed at 3.50 mV. It was not kept. In the whole-IP system run at tt the slower live path and the comparator's latency let each step's settling leak into the next comparison at the 5 us steps above VCTRL 0.55 V: 19 of 72 judged decisions were wrong, in a repeating pattern of one wrong decision after two reversals, the climber wandered between VCTRL 0.41 and 0.74 V, and VLOAD never settled (ff_hot 44 of 97 wrong, ss_cold 11 of 67). The comparator's latency, not the sampler, is the limit, and a faster comparator inside the 2 uW power and 4 mV offset limits, or a climber step that lasts long enough for VLOAD to settle at the fast end, is still needed.
 
 Local supply and start-up
 -------------------------
@@ -186,15 +189,6 @@ Replica too weak at ff_hot
 
 Replica does not start at 20% AM1
    At a Voc of 0.43 to 0.50 V the ring and the drive rail run from PV. The ground switches S2 and S4 then see less than 0.5 V of gate drive (over 10 kOhm at tt), and the ring's edges take about 0.3 us. C2's bottom plate never reaches ground, S1p stays off, and VLOC stops at 0.20 V at tt, 0.22 V at ff_hot and 0.06 V at ss_cold. Not fixed. Ground switches gated from the other half's C2 bottom, which sits at twice PV during its transfer, are a candidate.
-
-Switch charge on the live node
-   Live had no dummy switch, so the sampling switch's charge pulled it down by about 20 uV as the sample ended (more at 1.5 V). Live recovered only through its slow filter, and the comparator saw the wrong sign for the first step. A dummy switch now sits on live as well as on held.
-
-Held followed live through the input pair
-   Held couples to the input pair's tail through the pair's gate-to-well capacitance, about 26 pF estimated from the waveforms. With a 6 pF hold it moved by a third to a half of live's motion after a step. The hold is now 12 pF, which cuts that to between a tenth and two fifths. At 16 to 24 pF the sampling took so much from live that after a reversal the difference at the strobe kept the last step's sign at ss_cold.
-
-Live ripple seen as an offset by the lagging comparator
-   Held is a snapshot at one phase of the ripple, while the comparator, with a latency of about 3.5 us from input reversal to decision node, follows live's mean. Live carried 39 to 52 uV peak to peak of ripple, enough to flip the first decision at 1.5 V. A 6 pF capacitor at the midpoint of the attenuator's top resistor cuts the ripple five- to eightfold without adding series resistance to the live path. The comparator's latency is left as it is, because its 2 uW power limit and 4 mV offset limit leave little room, and it is the likely cause of the wrong whole-IP decisions at ss_cold and ff_hot, where live moves 0.26 to 0.68 mV within 2 us of the strobe.
 
 Whole IP
 --------
