@@ -228,3 +228,6 @@ Stage start at ss_cold moved by a clock cycle
 
 Comparator master latch flipped between two time points
    On the system testbench at tt with a 5 ns step limit, the comparator's master latch held 1.38 V for 180 ns with the strobe high and its input steady, then fell to 0 V within one 3.3 ns time point at 60.36 us while no saved node moved. The read decision came out rising with live 37.8 mV below held, the climber took the other branch, and VCTRL ended 23% lower. The same probe at 10 ns and 2.5 ns kept the state. The latch nodes are a few femtofarads, so at chgtol 1e-13 the truncation-error test does not see a jump on them, and Newton most likely settled in the latch's other stable state. This breaks the rule that no latch decision may depend on the simulator settings, and is open for the comparator.
+
+Settling at tt followed the simulator's tolerances
+   In the ci run of the system testbench at trtol 14 the load voltage at tt last left its 1% band 457.6 us after release, against 37.7 us at trtol 7, with no wrong decision of 24 judged. Near the flat maximum most differences fall under the 1 mV that is judged, so the climber's path follows small numerical changes, and one excursion late in the run decides the row. At ff_hot the same change gave 37.9 us where trtol 7 had never settled. The whole-IP runs keep trtol 14 for run time, and settle_time stays listed in signoff/pending.

@@ -20,16 +20,16 @@ alrtripler is a hard IP on SKY130 that lifts one 1 cm2 amorphous-silicon cell ne
 
 ## Results
 
-Every figure below is from the schematic, with the bench cell described under Bench cell. The power stage is drawn and extracted, but the whole-IP runs still use the schematic stage with its estimated well junctions. The figures come from one run of .ci/run on a clean clone of commit 539e6a4, which differs from the commit that wrote this table only in this README, signoff/pending and doc/design_review.rst, and whose decks and logs are in build/signoff/alrtripler/spec/BENCH/CORNER/; `signoff sim signoff/alrtripler.toml BENCH --corner CORNER` repeats one. Rows that are not met are listed in signoff/pending with their figures.
+Every figure below is from the schematic, with the bench cell described under Bench cell. The power stage is drawn and extracted, but the whole-IP runs still use the schematic stage with its estimated well junctions. The system rows come from the run of .ci/run on a clean clone of commit 39cd6b0, whose whole-IP testbenches run at trtol 14; the other rows come from the run on commit 539e6a4, at trtol 7 and with the tracking sweep descending. Decks and logs are in build/signoff/alrtripler/spec/BENCH/CORNER/, and `signoff sim signoff/alrtripler.toml BENCH --corner CORNER` repeats one. Rows that are not met are listed in signoff/pending with their figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| load_voltage (vload_v) | >= 1.10 V | 1.355 V | 1.413 V | 1.182 V | system, 100% AM1 |
-| efficiency (efficiency_pct) | >= 50% | 82.7% | 83.2% | 73.6% | system |
-| settle_time (settle_us) | <= 400 us | 37.7 us | 429 us, not met | not settled (584), not met | system |
-| control_power (control_uw) | <= 120 uW | 48.8 uW | 36.3 uW | 93.4 uW | system |
-| charge_ratio (current_ratio) | >= 3.0 | 3.31 | 3.24 | 3.58 | system |
-| decisions (wrong_decisions) | 0 | 0 of 11 | 12 of 59, not met | 10 of 45, not met | system |
+| load_voltage (vload_v) | >= 1.10 V | 1.360 V | 1.414 V | 1.215 V | system, 100% AM1 |
+| efficiency (efficiency_pct) | >= 50% | 83.8% | 83.4% | 78.3% | system |
+| settle_time (settle_us) | <= 400 us | 457.6 us, not met | 422.7 us, not met | 38.0 us | system |
+| control_power (control_uw) | <= 120 uW | 45.5 uW | 37.2 uW | 83.5 uW | system |
+| charge_ratio (current_ratio) | >= 3.0 | 3.27 | 3.24 | 3.45 | system |
+| decisions (wrong_decisions) | 0 | 0 of 24 | 8 of 54, not met | 1 of 7, not met | system |
 | tracking (ratio_pct) | >= 97% | 95.6%, not met | | | tracking |
 | tracking_sweep_end (sweep_end_pct) | <= 94% | 95.6%, not met | | | tracking |
 | tracking_mismatch (ratio_pct) | >= 97%, 6 samples | 93.5 to 96.5%, not met | | | tracking |
@@ -47,7 +47,7 @@ Every figure below is from the schematic, with the bench cell described under Be
 | frontend_top (top_v) | 0.80 to 0.90 V | met | met | met | frontend, 0.802 to 0.896 V |
 | reuse_gain (reuse_gain_pct) | >= 1 point | 5.9 points (81.6% against 75.7%) | 2.4 points | 7.7 points | stage, VCTRL 0.55 V |
 
-In the system run at tt PV sits at 0.498 V and VLOC at 1.39 V, rst_n is released at 17 us and never falls, VLOAD settles 38 us after it, and the efficiency stays below its lossless bound VLOAD / (3 PV) of 90.8%. At ss_cold VLOAD is 1.41 V at 83.2%, but the comparator misjudges 12 of 59 differences above 1 mV, so the climber wanders inside a few percent of the maximum and leaves the 1% band 429 us after release. At ff_hot VLOC sits at 1.17 V under 93 uW of control and dips to 0.79 V at the first cycles, and 10 of 45 decisions are wrong. The whole-IP runs take 4.9 to 6.0 s of CPU per simulated microsecond on a fully loaded machine (cpu_s_per_us of the system run), against the 1.2 s/us that the plan allows, so the system and tracking runs take 50 to 60 minutes each in the ci run.
+In the system run at tt PV sits at 0.499 V and VLOC at 1.40 V, rst_n never falls, and the efficiency stays below its lossless bound VLOAD / (3 PV) of 90.8%. No judged decision is wrong at tt, but the climber dithers across the flat maximum and last leaves the 1% band 458 us after release. At ss_cold VLOAD is 1.41 V at 83.4%, and 8 of 54 judged decisions are wrong. At ff_hot VLOC sits at 1.20 V under 84 uW of control and dips to 0.79 V at the first cycles, and 1 of 7 decisions is wrong. The comparator decides on the live-minus-held difference of about 3.5 us before its strobe, which is the likely cause of the wrong decisions (doc/failures.rst). The whole-IP runs take 3.3 to 4.3 s of CPU per simulated microsecond on a fully loaded machine (cpu_s_per_us of the system run), against the 1.2 s/us that the plan allows.
 
 The switches S1, S3 and S5 have their sources at PV, and their drivers run from the higher of VLOAD and VLOC. The stage testbench, which holds VLOC at 1.0 V, therefore delivers only 0.558 V at ss_cold (27.5%), while the whole IP, whose replica holds VLOC near 1.4 V, delivers 1.41 V there (doc/failures.rst, Stage held in a low state at ss_cold).
 
