@@ -20,7 +20,7 @@ alrtripler is a hard IP on SKY130 that lifts one 1 cm2 amorphous-silicon cell ne
 
 ## Results
 
-Every figure below is from the schematic, with the bench cell described under Bench cell. The power stage is drawn and extracted, but the whole-IP runs still use the schematic stage with its estimated well junctions. The system rows come from the run of .ci/run on a clean clone of commit 39cd6b0, whose whole-IP testbenches run at trtol 14; the other rows come from the run on commit 539e6a4, at trtol 7 and with the tracking sweep descending. Decks and logs are in build/signoff/alrtripler/spec/BENCH/CORNER/, and `signoff sim signoff/alrtripler.toml BENCH --corner CORNER` repeats one. Rows that are not met are listed in signoff/pending with their figures.
+Every figure below is from the schematic, with the bench cell described under Bench cell. The power stage is drawn and extracted, but the whole-IP runs still use the schematic stage with its estimated well junctions. The system and tracking rows come from the run of .ci/run on a clean clone of commit 39cd6b0, whose whole-IP testbenches run at trtol 14 and whose tracking sweep climbs to the fast end; the other rows come from the run on commit 539e6a4, at trtol 7. Decks and logs are in build/signoff/alrtripler/spec/BENCH/CORNER/, and `signoff sim signoff/alrtripler.toml BENCH --corner CORNER` repeats one. Rows that are not met are listed in signoff/pending with their figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -30,9 +30,9 @@ Every figure below is from the schematic, with the bench cell described under Be
 | control_power (control_uw) | <= 120 uW | 45.5 uW | 37.2 uW | 83.5 uW | system |
 | charge_ratio (current_ratio) | >= 3.0 | 3.27 | 3.24 | 3.45 | system |
 | decisions (wrong_decisions) | 0 | 0 of 24 | 8 of 54, not met | 1 of 7, not met | system |
-| tracking (ratio_pct) | >= 97% | 95.6%, not met | | | tracking |
-| tracking_sweep_end (sweep_end_pct) | <= 94% | 95.6%, not met | | | tracking |
-| tracking_mismatch (ratio_pct) | >= 97%, 6 samples | 93.5 to 96.5%, not met | | | tracking |
+| tracking (ratio_pct) | >= 97% | 99.95% | | | tracking, run of 39cd6b0 |
+| tracking_sweep_end (sweep_end_pct) | <= 94% | 90.6% | | | tracking, run of 39cd6b0 |
+| tracking_mismatch (ratio_pct) | >= 97%, 6 samples | sample 4 94.3%, not met | | | tracking, run of 39cd6b0 |
 | cold_start (vloc_up_us) | <= 200 us | 27.2 us | 34.9 us | 33.0 us | coldstart, 50% AM1 |
 | cold_start_low_light (stretch) | <= 200 us | VLOC 0.57 V at most | 0.16 V | 0.28 V | coldstart, 20% AM1 |
 | cold_ramp_supply (vloc_end_v) | >= 1.0 V | 1.060 V | 1.057 V | 1.029 V | coldramp, 0 to 50% AM1 over 300 us |
