@@ -215,7 +215,7 @@ VLOC at 1.03 V at ff_hot
    At ff, 70 C and 100% AM1 the control draws 59 uW and the replica holds VLOC at only 1.03 V, against the 1.10 V budget and at the vloc_low threshold. The stage then skips cycles on and off, and the load voltage (1.14 V) does not settle inside 1%. The cause was the replica's weak charge switches (Replica too weak at ff_hot, under Local supply and start-up).
 
 Climber released at the slow end of the tracking sweep
-   The tracking testbench swept VCTRL downward and released the climber at 0.15 V, where the generator's floor current holds the clock near 0.3 MHz. The load voltage there was 95.6% of the sweep's best (at most 94% is allowed), and the climber made only 11 steps of about 50 us in its 400 us and ended at 95.6%. The sweep now climbs from 0.15 to 0.85 V, whose point reads about 91% of the best, and the climber is released at the fast end, where a step takes about 5 us. In the ci run of 39cd6b0 the climber then took 86 steps from 0.85 to 0.46 V and ended at 99.95% of the best (sweep end 90.6%), but 13 of its decisions were wrong, because at 5 us steps the comparator's latency of about 3.5 us lets the last step's settling decide, and mismatch sample 4 ended at 94.3%.
+   The tracking testbench swept VCTRL downward and released the climber at 0.15 V, where the generator's floor current holds the clock near 0.3 MHz. The load voltage there was 95.6% of the sweep's best (at most 94% is allowed), and the climber made only 11 steps of about 50 us in its 400 us and ended at 95.6%. The sweep now climbs from 0.15 to 0.85 V, whose point reads about 91% of the best, and the climber is released at the fast end, where a step takes about 5 us. In the ci run of 39cd6b0 the climber then took 86 steps from 0.85 to 0.46 V and ended at 99.95% of the best (sweep end 90.6%), but 13 of its decisions were wrong, because at 5 us steps the comparator's latency of about 3.5 us lets the last step's settling decide, and mismatch samples 2 to 4 ended at 91.6, 90.1 and 94.3%.
 
 Tracking runs timed out with the release at the fast end
    With the climber near the maximum at about 1 MHz instead of 0.3 MHz for its 420 us, the seven tracking runs did not finish inside 75 minutes with ten simulations on eight cores. The testbench's time limit is now 100 minutes, the whole-IP testbenches run at trtol 14 (below), and the run time stays listed under speed in signoff/pending.
