@@ -32,7 +32,7 @@ Every figure below is from the schematic, with the bench cell described under Be
 | decisions (wrong_decisions) | 0 | 0 of 24 | 8 of 54, not met | 1 of 7, not met | system |
 | tracking (ratio_pct) | >= 97% | 99.95% | | | tracking, run of 39cd6b0 |
 | tracking_sweep_end (sweep_end_pct) | <= 94% | 90.6% | | | tracking, run of 39cd6b0 |
-| tracking_mismatch (ratio_pct) | >= 97%, 6 samples | 90.1 to 94.3% (samples 2 to 4), not met | | | tracking, run of 39cd6b0 |
+| tracking_mismatch (ratio_pct) | >= 97%, 6 samples | 90.1 to 94.3% (samples 1 to 4), not met | | | tracking, run of 39cd6b0 |
 | cold_start (vloc_up_us) | <= 200 us | 27.2 us | 34.9 us | 33.0 us | coldstart, 50% AM1 |
 | cold_start_low_light (stretch) | <= 200 us | VLOC 0.57 V at most | 0.16 V | 0.28 V | coldstart, 20% AM1 |
 | cold_ramp_supply (vloc_end_v) | >= 1.0 V | 1.060 V | 1.057 V | 1.029 V | coldramp, 0 to 50% AM1 over 300 us |
