@@ -29,8 +29,8 @@ cpgood pgood 0 10f
 
 .control
 set num_threads=1
-* trtol is twice ngspice's usual 7 for run time. on 80 us of the system testbench at tt and
-* ss_cold it moved no comparator decision or clock edge and the settled levels by 0.13% at most
+* trtol is twice ngspice's usual 7 for run time. over a whole system run it moves the climber's
+* path near the flat maximum, so settling figures differ from those at 7
 set xtrtol=14
 tran 10n 600u uic
 set wr_singlescale
