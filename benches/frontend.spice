@@ -1,10 +1,10 @@
 * mppt front end: sampler, comparator and charge pump on a scripted climber sequence
 
-* 1.8 mhz step grid from t0, 40 us after reset, 16 cycles a step; step 5 holds for 284 us
+* 1.8 mhz step grid from t0, 40 us after reset, 32 cycles a step; step 5 holds for 284 us
 * before its strobe
 .param tc=555.556n edge=2n tight=0
 .param tforce=11.5u treset=21.5u t0=62.2u
-.param tstrobe={t0+577*tc}
+.param tstrobe={t0+641*tc}
 .param tstop={tstrobe+2*tc}
 .param step=0.4m
 
@@ -20,9 +20,9 @@ xbias bias_supply 0 vbn vbp vref bias
 * load rail: 1.3 v, 50 mv of ripple at the clock, and 0.4 mv steps as each step's sample ends
 * steps 1 to 4 present rise, rise, fall and fall; step 5 holds vload constant
 vload_steps load_steps 0 pwl(0 1.3 {t0+1*tc} 1.3 {t0+1*tc+edge} {1.3+step}
-+ {t0+17*tc} {1.3+step} {t0+17*tc+edge} {1.3+2*step}
-+ {t0+33*tc} {1.3+2*step} {t0+33*tc+edge} {1.3+step}
-+ {t0+49*tc} {1.3+step} {t0+49*tc+edge} 1.3)
++ {t0+33*tc} {1.3+step} {t0+33*tc+edge} {1.3+2*step}
++ {t0+65*tc} {1.3+2*step} {t0+65*tc+edge} {1.3+step}
++ {t0+97*tc} {1.3+step} {t0+97*tc+edge} 1.3)
 vload_ripple load_source load_steps pulse(0 0.05 {t0-110*tc} {tc/2} {tc/2} 0 {tc})
 rload load_source vload 100
 
@@ -33,26 +33,26 @@ vrst_drive rst_drive 0 pwl(0 0 {treset} 0 {treset+edge} {vdd})
 rrst rst_drive rst_n 1k
 * sample is high through reset, as the controller holds it
 vsample_drive sample_drive 0 pwl(0 {vdd} {t0+1*tc} {vdd} {t0+1*tc+edge} 0
-+ {t0+16*tc} 0 {t0+16*tc+edge} {vdd} {t0+17*tc} {vdd} {t0+17*tc+edge} 0
 + {t0+32*tc} 0 {t0+32*tc+edge} {vdd} {t0+33*tc} {vdd} {t0+33*tc+edge} 0
-+ {t0+48*tc} 0 {t0+48*tc+edge} {vdd} {t0+49*tc} {vdd} {t0+49*tc+edge} 0
-+ {t0+64*tc} 0 {t0+64*tc+edge} {vdd} {t0+65*tc} {vdd} {t0+65*tc+edge} 0)
++ {t0+64*tc} 0 {t0+64*tc+edge} {vdd} {t0+65*tc} {vdd} {t0+65*tc+edge} 0
++ {t0+96*tc} 0 {t0+96*tc+edge} {vdd} {t0+97*tc} {vdd} {t0+97*tc+edge} 0
++ {t0+128*tc} 0 {t0+128*tc+edge} {vdd} {t0+129*tc} {vdd} {t0+129*tc+edge} 0)
 rsample sample_drive sample 1k
-vchop_drive chop_drive 0 pwl(0 0 {t0+16*tc} 0 {t0+16*tc+edge} {vdd} {t0+32*tc} {vdd} {t0+32*tc+edge} 0
-+ {t0+48*tc} 0 {t0+48*tc+edge} {vdd} {t0+64*tc} {vdd} {t0+64*tc+edge} 0)
+vchop_drive chop_drive 0 pwl(0 0 {t0+32*tc} 0 {t0+32*tc+edge} {vdd} {t0+64*tc} {vdd} {t0+64*tc+edge} 0
++ {t0+96*tc} 0 {t0+96*tc+edge} {vdd} {t0+128*tc} {vdd} {t0+128*tc+edge} 0)
 rchop chop_drive chop 1k
 vup_drive up_drive 0 pwl(0 0 {t0+1*tc} 0 {t0+1*tc+edge} {vdd} {t0+2*tc} {vdd} {t0+2*tc+edge} 0
-+ {t0+33*tc} 0 {t0+33*tc+edge} {vdd} {t0+34*tc} {vdd} {t0+34*tc+edge} 0)
++ {t0+65*tc} 0 {t0+65*tc+edge} {vdd} {t0+66*tc} {vdd} {t0+66*tc+edge} 0)
 rup up_drive up 1k
-vdn_drive dn_drive 0 pwl(0 0 {t0+17*tc} 0 {t0+17*tc+edge} {vdd} {t0+18*tc} {vdd} {t0+18*tc+edge} 0
-+ {t0+49*tc} 0 {t0+49*tc+edge} {vdd} {t0+50*tc} {vdd} {t0+50*tc+edge} 0)
+vdn_drive dn_drive 0 pwl(0 0 {t0+33*tc} 0 {t0+33*tc+edge} {vdd} {t0+34*tc} {vdd} {t0+34*tc+edge} 0
++ {t0+97*tc} 0 {t0+97*tc+edge} {vdd} {t0+98*tc} {vdd} {t0+98*tc+edge} 0)
 rdn dn_drive dn 1k
-vcoarse_drive coarse_drive 0 pwl(0 {vdd} {t0+16*tc} {vdd} {t0+16*tc+edge} 0 {t0+48*tc} 0 {t0+48*tc+edge} {vdd})
+vcoarse_drive coarse_drive 0 pwl(0 {vdd} {t0+32*tc} {vdd} {t0+32*tc+edge} 0 {t0+96*tc} 0 {t0+96*tc+edge} {vdd})
 rcoarse coarse_drive coarse 1k
-vstrobe_drive strobe_drive 0 pwl(0 0 {t0+14*tc} 0 {t0+14*tc+edge} {vdd} {t0+15*tc} {vdd} {t0+15*tc+edge} 0
-+ {t0+30*tc} 0 {t0+30*tc+edge} {vdd} {t0+31*tc} {vdd} {t0+31*tc+edge} 0
-+ {t0+46*tc} 0 {t0+46*tc+edge} {vdd} {t0+47*tc} {vdd} {t0+47*tc+edge} 0
+vstrobe_drive strobe_drive 0 pwl(0 0 {t0+30*tc} 0 {t0+30*tc+edge} {vdd} {t0+31*tc} {vdd} {t0+31*tc+edge} 0
 + {t0+62*tc} 0 {t0+62*tc+edge} {vdd} {t0+63*tc} {vdd} {t0+63*tc+edge} 0
++ {t0+94*tc} 0 {t0+94*tc+edge} {vdd} {t0+95*tc} {vdd} {t0+95*tc+edge} 0
++ {t0+126*tc} 0 {t0+126*tc+edge} {vdd} {t0+127*tc} {vdd} {t0+127*tc+edge} 0
 + {tstrobe} 0 {tstrobe+edge} {vdd} {tstrobe+tc} {vdd} {tstrobe+tc+edge} 0)
 rstrobe strobe_drive strobe 1k
 
@@ -66,7 +66,7 @@ srelay forced vctrl relay 0 tester_relay
 
 * blocks
 xsampler vdd 0 vload sample chop inp inn sampler
-xcomparator comparator_supply 0 vbn inp inn strobe cmp comparator
+xcomparator comparator_supply 0 vbn inp inn strobe sample cmp comparator
 xpump vdd 0 vbn vbp up dn coarse rst_n fix vctrl top bot charge_pump
 
 * next stages: controller inputs and the phase generator's vctrl device
@@ -104,9 +104,9 @@ meas tran t_settled when v(vctrl)=0.5 cross=last from=$&tforce to=$&treset
 
 * pump steps, read before each pulse and 1.5 cycles after it starts
 let t_coarse_up = t0 + tc
-let t_fine_dn = t0 + 17*tc
-let t_fine_up = t0 + 33*tc
-let t_coarse_dn = t0 + 49*tc
+let t_fine_dn = t0 + 33*tc
+let t_fine_up = t0 + 65*tc
+let t_coarse_dn = t0 + 97*tc
 let t_before = t_coarse_up - 0.1*tc
 let t_after = t_coarse_up + 1.5*tc
 meas tran v_up_c0 find v(vctrl) at=$&t_before
@@ -126,42 +126,42 @@ meas tran v_dn_c1 find v(vctrl) at=$&t_after
 
 * comparator reads, one cycle after each strobe rises, with the live-minus-held difference
 * at the strobe as the sign the decision must follow
-let t_read = t0 + 15*tc
-meas tran cmp1 find v(cmp) at=$&t_read
 let t_read = t0 + 31*tc
-meas tran cmp2 find v(cmp) at=$&t_read
-let t_read = t0 + 47*tc
-meas tran cmp3 find v(cmp) at=$&t_read
+meas tran cmp1 find v(cmp) at=$&t_read
 let t_read = t0 + 63*tc
+meas tran cmp2 find v(cmp) at=$&t_read
+let t_read = t0 + 95*tc
+meas tran cmp3 find v(cmp) at=$&t_read
+let t_read = t0 + 127*tc
 meas tran cmp4 find v(cmp) at=$&t_read
-let t_sense = t0 + 14*tc
-meas tran diff1 find hold_difference at=$&t_sense
 let t_sense = t0 + 30*tc
-meas tran diff2 find hold_difference at=$&t_sense
-let t_sense = t0 + 46*tc
-meas tran diff3 find hold_difference at=$&t_sense
+meas tran diff1 find hold_difference at=$&t_sense
 let t_sense = t0 + 62*tc
+meas tran diff2 find hold_difference at=$&t_sense
+let t_sense = t0 + 94*tc
+meas tran diff3 find hold_difference at=$&t_sense
+let t_sense = t0 + 126*tc
 meas tran diff4 find hold_difference at=$&t_sense
 * a decision that does not come leaves its 1 s preset, which the decision figure then shows
 let decision_fall = 1
 let decision_rise = 1
-let t_from = t0 + 29*tc
-let t_to = t0 + 31*tc
-meas tran decision_fall trig v(strobe) val=$&half rise=1 targ v(cmp) val=$&half fall=1 from=$&t_from to=$&t_to
 let t_from = t0 + 61*tc
 let t_to = t0 + 63*tc
+meas tran decision_fall trig v(strobe) val=$&half rise=1 targ v(cmp) val=$&half fall=1 from=$&t_from to=$&t_to
+let t_from = t0 + 125*tc
+let t_to = t0 + 127*tc
 meas tran decision_rise trig v(strobe) val=$&half rise=1 targ v(cmp) val=$&half rise=1 from=$&t_from to=$&t_to
 
 * hold error over the long step: injection as the sample ends, then droop to the strobe,
 * against live just before the switch opens (same ripple phase as the strobe)
-let t_open = t0 + 65*tc
+let t_open = t0 + 129*tc
 let t_before = t_open - 1n
 let t_after = t_open + tc
 meas tran live_open find v(xsampler.live) at=$&t_before
 meas tran held_open find v(xsampler.held) at=$&t_after
 meas tran held_strobe find v(xsampler.held) at=$&tstrobe
 meas tran live_strobe find v(xsampler.live) at=$&tstrobe
-let t_quiet = t0 + 66*tc
+let t_quiet = t0 + 130*tc
 let t_drifted = t_quiet + 200e-6
 meas tran vctrl_0 find v(vctrl) at=$&t_quiet
 meas tran vctrl_1 find v(vctrl) at=$&t_drifted

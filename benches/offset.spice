@@ -25,7 +25,9 @@ xcminus3 inn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 vstrobe_drive strobe_drive 0 pulse(0 {vdd} 0.5u 2n 2n 250n 1u)
 rstrobe strobe_drive strobe 1k
 
-xcomparator vdd 0 vbn inp inn strobe cmp comparator
+* the equalisation stays off, so the preamplifiers follow the ramp
+veq eq 0 0
+xcomparator vdd 0 vbn inp inn strobe eq cmp comparator
 
 * next stage: the controller's input inverter
 xmcmpp cmp_load cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35

@@ -1,7 +1,7 @@
 * comparator resolution: 0.1 mv at the inputs (0.4 mv at vload), reversed at every step
 
 .param vcm=0.325 tc=555.556n step=0.1m tight=0
-.param t0=10u tstop={t0+64*tc}
+.param t0=10u tstop={t0+128*tc}
 
 * supply and bias
 vsupply supply 0 {vdd}
@@ -12,9 +12,10 @@ rbiassupply supply bias_supply 10
 xbias bias_supply 0 vbn vbp vref bias
 
 * inputs: the held and live sides as the sampler presents them, 6 pf and 30 pf behind 100 kohm
-* the difference is +, -, +, - for 16 cycles each and is strobed at cycle 14
-vdiff difference 0 pwl(0 0 {t0} 0 {t0+2n} {step} {t0+16*tc} {step} {t0+16*tc+2n} {-step}
-+ {t0+32*tc} {-step} {t0+32*tc+2n} {step} {t0+48*tc} {step} {t0+48*tc+2n} {-step})
+* the difference is +, -, +, - for 32 cycles each and is strobed at cycle 30; the preamplifiers
+* are equalised in the first cycle of each step, as the controller's sample pulse does
+vdiff difference 0 pwl(0 0 {t0} 0 {t0+2n} {step} {t0+32*tc} {step} {t0+32*tc+2n} {-step}
++ {t0+64*tc} {-step} {t0+64*tc+2n} {step} {t0+96*tc} {step} {t0+96*tc+2n} {-step})
 bplus plus_drive 0 v={vcm+v(difference)/2}
 bminus minus_drive 0 v={vcm-v(difference)/2}
 rplus plus_drive inp 100k
@@ -24,10 +25,13 @@ xcminus1 inn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcminus2 inn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcminus3 inn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-vstrobe_drive strobe_drive 0 pulse(0 {vdd} {t0+14*tc} 2n 2n {tc} {16*tc})
+vstrobe_drive strobe_drive 0 pulse(0 {vdd} {t0+30*tc} 2n 2n {tc} {32*tc})
 rstrobe strobe_drive strobe 1k
 
-xcomparator vdd 0 vbn inp inn strobe cmp comparator
+veq_drive eq_drive 0 pulse(0 {vdd} {t0} 2n 2n {tc} {32*tc})
+req eq_drive eq 1k
+
+xcomparator vdd 0 vbn inp inn strobe eq cmp comparator
 
 * next stage: the controller's input inverter
 xmcmpp cmp_load cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
@@ -48,19 +52,19 @@ tran 10n $&tstop 0 10n
 let half = vdd/2
 
 * reads one cycle after each strobe rises
-let t_read = t0 + 15*tc
-meas tran cmp1 find v(cmp) at=$&t_read
 let t_read = t0 + 31*tc
-meas tran cmp2 find v(cmp) at=$&t_read
-let t_read = t0 + 47*tc
-meas tran cmp3 find v(cmp) at=$&t_read
+meas tran cmp1 find v(cmp) at=$&t_read
 let t_read = t0 + 63*tc
+meas tran cmp2 find v(cmp) at=$&t_read
+let t_read = t0 + 95*tc
+meas tran cmp3 find v(cmp) at=$&t_read
+let t_read = t0 + 127*tc
 meas tran cmp4 find v(cmp) at=$&t_read
-let t_from = t0 + 29*tc
-let t_to = t0 + 31*tc
+let t_from = t0 + 61*tc
+let t_to = t0 + 63*tc
 meas tran decision_fall trig v(strobe) val=$&half rise=1 targ v(cmp) val=$&half fall=1 from=$&t_from to=$&t_to
-let t_from = t0 + 45*tc
-let t_to = t0 + 47*tc
+let t_from = t0 + 93*tc
+let t_to = t0 + 95*tc
 meas tran decision_rise trig v(strobe) val=$&half rise=1 targ v(cmp) val=$&half rise=1 from=$&t_from to=$&t_to
 meas tran supply_current avg i(vblocks) from=$&t0 to=$&tstop
 

@@ -19,7 +19,7 @@ xstage pv vss vload vctl pa pr pb skip_n vbn vref vload_high power_stage
 
 * climber
 xsampler vctl vss vload sample chop inp inn sampler
-xcomparator vctl vss vbn inp inn strobe cmp comparator
+xcomparator vctl vss vbn inp inn strobe sample cmp comparator
 * pgood releases the pump's preset four cycles after rst_n, so the preset runs on a settled supply
 xpump vctl vss vbn vbp up dn coarse pgood fix vctrl top bot charge_pump
 xctrl clk rst_n cmp vloc_low vload_high fix top bot sample strobe chop up dn coarse skip_n pgood vctl vss mppt_ctrl_cosim

@@ -1,7 +1,7 @@
 * strobed comparator: three resistor-loaded preamplifiers, a differential-to-single-ended stage
 * and an edge-triggered capture register
 
-.subckt comparator vdd vss vbn inp inn strobe out
+.subckt comparator vdd vss vbn inp inn strobe eq out
 
 * bias
 * the input pair's tail follows its current, and held follows the tail through 9 pf of gate
@@ -41,6 +41,14 @@ xmi5 third_n second_p tail3 tail3 sky130_fd_pr__pfet_01v8_lvt w=20 l=5
 xmi6 third_p second_n tail3 tail3 sky130_fd_pr__pfet_01v8_lvt w=20 l=5
 xrl5 third_n vss vss sky130_fd_pr__res_high_po w=0.35 l=4000
 xrl6 third_p vss vss sky130_fd_pr__res_high_po w=0.35 l=4000
+
+* preamplifier equalisation
+* the first stage settles in about 3.5 us, so a strong decision lingers into the next step and,
+* with the inputs swapped every step, outvotes a weak one of the same sign. eq shorts each
+* stage's outputs while the hold samples, and every comparison starts from balance.
+xmeq1 first_n eq first_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+xmeq2 second_n eq second_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+xmeq3 third_n eq third_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 
 * single-ended stage
 xmt4 tail4 pbias_late vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4

@@ -231,3 +231,12 @@ Comparator master latch flipped between two time points
 
 Settling at tt followed the simulator's tolerances
    In the ci run of the system testbench at trtol 14 the load voltage at tt last left its 1% band 457.6 us after release, against 37.7 us at trtol 7, with no wrong decision of 24 judged. Near the flat maximum most differences fall under the 1 mV that is judged, so the climber's path follows small numerical changes, and one excursion late in the run decides the row. At ff_hot the same change gave 37.9 us where trtol 7 had never settled. The whole-IP runs keep trtol 14 for run time, and settle_time stays listed in signoff/pending.
+
+Climber steps shorter than the front end's settling
+   With 16-cycle steps a step lasted 6 to 10 us in the upper high range and 6.4 us at VCTRL 0.85 V, where the clock runs near 5 MHz. VLOAD, the sampler's two-section live filter and the comparator's preamplifiers (about 3.5 us from an input reversal to the decision node) had not settled from one step when the next was strobed. In the ci run of 39cd6b0, 8 of 54 judged decisions at ss_cold, 1 of 7 at ff_hot and 13 in the tracking climb were wrong, and VLOAD left its 1% band 457.6 us (tt) and 422.7 us (ss_cold) after release. A step is now 32 cycles, 64 when a cycle of it is skipped. With that change alone the system runs settled in 39.3, 163.0 and 67.9 us (tt, ss_cold, ff_hot) with 0, 1 and 1 wrong decisions, and the tracking climb made 1 wrong decision of 24.
+
+First comparison read the front end's start-up
+   At ss_cold with 32-cycle steps the first comparison was still wrong. The hold had been taken as pgood rose, before the stage started, and while VLOC and the bias settled the held node rose from 0.10 to 0.49 V against 0.38 V on live, because it follows the first preamplifier's tail through the input pair's gate capacitance. The first step now makes no pump, and the hold follows VLOAD for its first 32 cycles. Its comparison still reads the held node's drift (held 120 mV above live at the tap at tt), so the climber always turns down at its first decision, but no decision disagrees with its difference.
+
+A strong decision outvoted the next weak one
+   The comparator's inputs are swapped every step, so two steps in the same direction need opposite comparator outputs. In the tracking climb at 6.4 us steps, the first decision after release came out rising with live 3 mV below held, because the preamplifiers still held the previous step's larger difference of the other sign. The preamplifiers' outputs are now shorted while the hold samples (eq = sample), so every comparison starts from balance. With both changes the system runs settled in 165.9, 293.0 and 38.0 us with no wrong decision at any corner, the tracking climb made none of 24, and the frontend testbench decided the 0.4 mV step correctly in all 12 runs.

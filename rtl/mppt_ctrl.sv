@@ -35,6 +35,9 @@ module mppt_ctrl (
     end
 
   // step sequencer
+  // a step lasts 32 cycles, 64 when a cycle of it is skipped: from the pump to the strobe VLOAD,
+  // the sampler's live filter and the comparator's preamplifiers settle in turn, about 12 us at
+  // the top of the high range
   logic [5:0] cycle;
   logic       skipped;
   logic       pump;
@@ -60,21 +63,23 @@ module mppt_ctrl (
     else
       skip_n <= !hold_off;
 
-  // the first step counts as skipped, so it is a long one: VLOAD and the front end settle from
-  // the stage's start before the first comparison
+  // The first step counts as skipped, so it is a long one, and it does not pump. The hold
+  // follows VLOAD for its first 32 cycles, while VLOAD and the front end settle from the stage's
+  // start, so its comparison only sees the last of that settling. A later step clears skipped
+  // with its strobe, so its sample lasts one cycle. cycle counts from 1.
   always_ff @(posedge clk or negedge pgood)
     if (!pgood) begin
-      cycle   <= 6'd0;
+      cycle   <= 6'd1;
       skipped <= 1'b1;
       sample  <= 1'b1;
       pump    <= 1'b0;
       strobe  <= 1'b0;
     end else begin
-      cycle   <= strobe ? 6'd0 : cycle + 6'd1;
+      cycle   <= strobe ? 6'd1 : cycle + 6'd1;
       skipped <= !strobe && (skipped || !skip_n);
-      sample  <= strobe;
-      pump    <= sample && !fix;
-      strobe  <= cycle[3:0] == 4'd14 && (cycle[5:4] == 2'b11 || end_short);
+      sample  <= strobe || (sample && skipped && !cycle[5]);
+      pump    <= sample && !skipped && !fix;
+      strobe  <= cycle[4:0] == 5'd31 && (cycle[5] || end_short);
     end
 
   // up and dn only change one edge after the direction does

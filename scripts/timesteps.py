@@ -19,7 +19,7 @@ FIGURES = ("vloc_up_us", "release_us", "rst_falls", "vloc_min_v", "vloc_end_v", 
 def run(corner, step_ns, config):
     out = ROOT / "build" / "timesteps" / f"{corner}_{step_ns}ns"
     command = ["signoff", "sim", config, "coldstart", "--corner", corner, "--at", "sun=0.5",
-               "--at", f"tmax={step_ns}e-9", "--out", str(out)]
+               "--at", f"tmax={step_ns}e-9", "--out", str(out), "-j", "1"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = result.stdout + result.stderr
     line = next((l for l in text.splitlines() if l.startswith(f"coldstart {corner}")), "")
@@ -40,6 +40,16 @@ def table(results):
     return "\n".join(lines)
 
 
+def source():
+    """The commit that the runs were made from, and whether the tree held changes beside it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if head.returncode != 0:
+        return "a tree outside git"
+    return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/alrtripler.toml")
@@ -50,7 +60,8 @@ def main(argv=None):
         results = list(pool.map(lambda case: run(*case, args.config), cases))
     text = ("# Cold start at three time steps\n\n"
             "Made by scripts/timesteps.py (`make timesteps`): the coldstart testbench at 50% AM1 on the "
-            "schematic, with the largest time step of the transient set to 5, 10 and 20 ns at each corner.\n\n"
+            "schematic, with the largest time step of the transient set to 5, 10 and 20 ns at each corner, "
+            f"run from {source()}.\n\n"
             + table(results) + "\n")
     target = ROOT / "runs" / "timesteps.md"
     target.parent.mkdir(exist_ok=True)

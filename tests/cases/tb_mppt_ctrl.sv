@@ -47,6 +47,7 @@ module tb_mppt_ctrl;
   logic   fix_at_sample = 1'b0;
   logic   vloc_low_seen = 1'b0;
   logic   was_running = 1'b0;
+  logic   first_step = 1'b1;
 
   // coverage
   integer steps = 0;
@@ -88,26 +89,27 @@ module tb_mppt_ctrl;
       check(!up && !dn && !strobe, "pump or strobe in reset");
       check(coarse && !chop, "coarse or chop wrong in reset");
       step_cycle = 0;
-      // the first step after reset is a long one
+      // the first step after reset is a long one, without a pump
       skipped = 1'b1;
+      first_step = 1'b1;
       exp_up = 1'b1;
       exp_chop = 1'b0;
       reversals = 0;
       was_running = 1'b0;
     end else begin
       check(skip_n === !vloc_low_seen, "skip_n does not follow vloc_low of the previous edge");
-      check(sample === (step_cycle == 0), "sample outside cycle 0");
-      check(up === (step_cycle == 1 && !fix_at_sample && exp_up), "up wrong");
-      check(dn === (step_cycle == 1 && !fix_at_sample && !exp_up), "dn wrong");
+      check(sample === (step_cycle == 0 || (first_step && step_cycle <= 31)), "sample wrong");
+      check(up === (step_cycle == 1 && !first_step && !fix_at_sample && exp_up), "up wrong");
+      check(dn === (step_cycle == 1 && !first_step && !fix_at_sample && !exp_up), "dn wrong");
       check(chop === exp_chop, "chop did not toggle once a step");
       check(coarse === (reversals < 2), "coarse does not follow the reversal count");
 
       if (step_cycle == 0)
         fix_at_sample = fix;
-      if (step_cycle == 15 && skipped === 1'b0 && !skip_n)
+      if (step_cycle == 31 && skipped === 1'b0 && !skip_n)
         late_skips = late_skips + 1;
       skipped = skipped || !skip_n;
-      last_cycle = (step_cycle == 15 && !skipped) || step_cycle == 63;
+      last_cycle = (step_cycle == 31 && !skipped) || step_cycle == 63;
       check(strobe === last_cycle, "strobe not in the last cycle of the step");
 
       if (last_cycle) begin
@@ -130,12 +132,13 @@ module tb_mppt_ctrl;
         exp_up = exp_up ^ turn;
         exp_chop = !exp_chop;
         steps = steps + 1;
-        if (step_cycle == 15) short_steps = short_steps + 1;
+        if (step_cycle == 31) short_steps = short_steps + 1;
         else long_steps = long_steps + 1;
         if (fix_at_sample) fixed_steps = fixed_steps + 1;
         if (!coarse) fine_steps = fine_steps + 1;
         step_cycle = 0;
         skipped = 1'b0;
+        first_step = 1'b0;
       end else begin
         step_cycle = step_cycle + 1;
       end
@@ -200,7 +203,7 @@ module tb_mppt_ctrl;
     run_steps(2, 0);
 
     // skip in the strobe cycle only
-    while (step_cycle != 14 || skipped) cycles(1, 0);
+    while (step_cycle != 30 || skipped) cycles(1, 0);
     vloc_low = 1'b1;
     @(posedge clk);
     #100 vloc_low = 1'b0;
@@ -228,7 +231,7 @@ module tb_mppt_ctrl;
     run_steps(6, 0);
 
     // coverage of the scenario
-    check(short_steps > 0, "no 16-cycle step");
+    check(short_steps > 0, "no 32-cycle step");
     check(long_steps > 0, "no 64-cycle step");
     check(late_skips > 0, "no skip in a strobe cycle");
     check(kept[0] > 0 && kept[1] > 0, "no kept direction with chop 0 and 1");
