@@ -62,21 +62,42 @@ xmckp clock strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xmckn clock strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * capture register, master open while strobe is low
-xmgm1n decision strobe_b master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmgm1p decision clock master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xmm1p master_b master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xmm1n master_b master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmm2p master_f master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xmm2n master_f master_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmgm2n master_f clock master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmgm2p master_f strobe_b master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xmgs1n master_b clock slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmgs1p master_b strobe_b slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xms1p out slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xms1n out slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xms2p slave_f out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-xms2n slave_f out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmgs2n slave_f strobe_b slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xmgs2p slave_f clock slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* each storage node is moved only by its clocked stack and held against 0.2 pf by a keeper of
+* at most 2.2 ua (ff, 70 c, 1.5 v). a keeper can then move its node by about 0.2 v in one
+* 20 ns time step, so no solution of a step has the stored state flipped. minimum
+* cross-coupled inverters on a few ff flipped inside one step at the whole-ip settings, since
+* the truncation test does not see so little charge.
+xmdip decision_b decision vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmdin decision_b decision vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+* master
+xmmsp1 master_up decision_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xmmsp2 master clock master_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xmmsn2 master strobe_b master_down vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xmmsn1 master_down decision_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xcmaster master vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmmbp master_b master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmmbn master_b master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* the nfet keeper is two l=8 devices in series, because an nfet of l=20 stops the transient at ss
+xmmkp master master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
+xmmkn1 master master_b master_keep vss sky130_fd_pr__nfet_01v8 w=0.42 l=8
+xmmkn2 master_keep master_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8
+
+* slave
+* w=4 pull-up for a decision in about 35 ns at ss_cold, 1.0 v (55 ns at w=2)
+xmssp1 slave_up master_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xmssp2 slave strobe_b slave_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xmssn2 slave clock slave_down vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xmssn1 slave_down master_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xcslave slave vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmsbp slave_b slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmsbn slave_b slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmskp slave slave_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
+xmskn1 slave slave_b slave_keep vss sky130_fd_pr__nfet_01v8 w=0.42 l=8
+xmskn2 slave_keep slave_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8
+
+* output
+xmop out slave_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xmon out slave_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 .ends comparator

@@ -229,5 +229,8 @@ Stage start at ss_cold moved by a clock cycle
 Comparator master latch flipped between two time points
    On the system testbench at tt with a 5 ns step limit, the comparator's master latch held 1.38 V for 180 ns with the strobe high and its input steady, then fell to 0 V within one 3.3 ns time point at 60.36 us while no saved node moved. The read decision came out rising with live 37.8 mV below held, the climber took the other branch, and VCTRL ended 23% lower. The same probe at 10 ns and 2.5 ns kept the state. The latch nodes are a few femtofarads, so at chgtol 1e-13 the truncation-error test does not see a jump on them, and Newton most likely settled in the latch's other stable state. This breaks the rule that no latch decision may depend on the simulator settings, and is open for the comparator.
 
+Capture register flipped with the step limit
+   The capture register was a master-slave pair of minimum cross-coupled inverters with a few femtofarads on each storage node, so at chgtol 1e-13 a flip inside one time point passed the truncation test. The latch testbench (the comparator alone, 50 mV supply steps at 1.5 MHz with 1 ns edges, 20 mV ground bounce and one strobe every 32 clocks) showed it in schematic runs, but in the slave rather than the master. With the strobe low the slave flipped in the same time point in which the master's output switched, in 0 to 2 of 16 strobe periods at tt and 0 to 3 at ff_hot, depending on the step limit (2.5 to 20 ns) and reltol (2e-3 or 1e-4). Each storage node is now moved only by a clocked stack and holds 0.2 pF against keepers of at most 2.2 uA, so one 20 ns step can move it by about 0.2 V, and the same runs showed no flip and no wrong capture at tt (1.2 and 1.4 V) and ff_hot. At ss_cold the testbench stalls with either register while the ground bounces, and without the bounce the old register flipped in 3 of the 8 settings and the new one in neither of the two settings that finished (2.5 and 5 ns at reltol 2e-3).
+
 Settling at tt followed the simulator's tolerances
    In the ci run of the system testbench at trtol 14 the load voltage at tt last left its 1% band 457.6 us after release, against 37.7 us at trtol 7, with no wrong decision of 24 judged. Near the flat maximum most differences fall under the 1 mV that is judged, so the climber's path follows small numerical changes, and one excursion late in the run decides the row. At ff_hot the same change gave 37.9 us where trtol 7 had never settled. The whole-IP runs keep trtol 14 for run time, and settle_time stays listed in signoff/pending.
