@@ -23,7 +23,7 @@ vloadmeter vload load 0
 rload load 0 1.5k
 cpgood pgood 0 10f
 
-.save v(pv) i(vpv) v(vload) i(vloadmeter) v(vloc) i(vctlmeter) v(vctrl) @r.xdut.xstage.xrhi.rbody[i]
+.save v(pv) i(vpv) v(vload) i(vloadmeter) v(vloc) i(vctlmeter) v(vctrl) @r.xdut.xstage.xcore.xrhi.rbody[i]
 + v(xdut.rst_n) v(xdut.clk) v(xdut.strobe) v(xdut.cmp) v(xdut.chop)
 + v(xdut.xsampler.live) v(xdut.xsampler.held)
 
@@ -35,7 +35,7 @@ set xtrtol=14
 tran 10n 600u uic
 set wr_singlescale
 set wr_vecnames
-wrdata wholeip.txt v(pv) i(vpv) v(vload) i(vloadmeter) v(vloc) i(vctlmeter) v(vctrl) @r.xdut.xstage.xrhi.rbody[i]
+wrdata wholeip.txt v(pv) i(vpv) v(vload) i(vloadmeter) v(vloc) i(vctlmeter) v(vctrl) @r.xdut.xstage.xcore.xrhi.rbody[i]
 + v(xdut.rst_n) v(xdut.clk) v(xdut.strobe) v(xdut.cmp) v(xdut.chop)
 + v(xdut.xsampler.live) v(xdut.xsampler.held)
 .endc

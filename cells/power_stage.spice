@@ -1,10 +1,23 @@
 * two-phase-interleaved series-parallel tripler with bottom-plate charge reuse
 
 .subckt power_stage pv vss vload vdrv pa pr pb skip_n vbn vref vload_high
+xcore pv vss vload vdrv pa pr pb skip_n vbn vref vload_high c1ba c2ba c1bb c2bb c1wa c2wa c1wb c2wb
++ power_stage_core
+
+* well junctions of the flying capacitors, estimated
+xw1a c1ba c1wa vss power_stage_well
+xw2a c2ba c2wa vss power_stage_well
+xw1b c1bb c1wb vss power_stage_well
+xw2b c2bb c2wb vss power_stage_well
+.ends power_stage
+
+* the drawn stage, kit devices only, with the flying capacitors' bottom plates and deep n-wells brought out
+.subckt power_stage_core pv vss vload vdrv pa pr pb skip_n vbn vref vload_high c1ba c2ba c1bb c2bb
++ c1wa c2wa c1wb c2wb
 
 * half a charges in ph1 and transfers in ph3, half b the other way round
-xhalfa pv vss vload vhi chga tra trpa trpoa chgva trva c1ba c2ba power_stage_half
-xhalfb pv vss vload vhi chgb trb trpb trpob chgvb trvb c1bb c2bb power_stage_half
+xhalfa pv vss vload vhi chga tra trpa trpoa chgva trva c1ba c2ba c1wa c2wa power_stage_half
+xhalfb pv vss vload vhi chgb trb trpb trpob chgvb trvb c1bb c2bb c1wb c2wb power_stage_half
 
 * bottom-plate charge reuse in ph2
 * 40 pf of bottom plate through 100 ohm settles in 4 ns of the 20 ns ph2, from ron.csv
@@ -79,7 +92,7 @@ xcin vss pv vss vss sky130_fd_pr__nfet_01v8_lvt w=41000 l=10 nf=45
 * cout 5.5 nf, strongly inverted at vload
 xcout vss vload vss vss sky130_fd_pr__nfet_01v8 w=69000 l=10 nf=75
 
-.ends power_stage
+.ends power_stage_core
 
 .subckt power_stage_rail vload vdrv vhi vss
 * common-gate comparator, high when vload is 50 mv or more above vdrv
@@ -110,15 +123,15 @@ xmip high out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 xmin high out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 .ends power_stage_limit
 
-.subckt power_stage_half pv vss vload vhi chg tr trp trpo chgv trv c1b c2b
+.subckt power_stage_half pv vss vload vhi chg tr trp trpo chgv trv c1b c2b c1w c2w
 * flying capacitors, 4.0 nf each at 0.4 v, ss, 0 c, from moscap_nfet_01v8_lvt.csv
 * fingers keep each one inside the model's 1 mm width limit
 xc1 c1b c1t c1b c1b sky130_fd_pr__nfet_01v8_lvt w=74500 l=10 nf=80
 xc2 c2b c2t c2b c2b sky130_fd_pr__nfet_01v8_lvt w=74500 l=10 nf=80
 
 * deep n-wells, each held near vload through 4 mohm, so it follows its bottom plate
-xw1 c1b c1w vss vload power_stage_well
-xw2 c2b c2w vss vload power_stage_well
+xrw1 vload c1w vss sky130_fd_pr__res_high_po w=0.35 l=4000
+xrw2 vload c2w vss sky130_fd_pr__res_high_po w=0.35 l=4000
 
 * charge, both capacitors across pv
 * s1, s3 11 ohm at vgs 0.86 v; s2, s4 14 ohm at vgs 1.2 v, from ron.csv
@@ -142,12 +155,12 @@ xs5v pv trv c1b vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=15 as=15 pd=105 
 * estimated parasitic: the p-well to deep n-well and deep n-well to substrate junctions of one
 * flying capacitor, with the drawn array's areas and edges, as capacitors from the kit's junction
 * models (pw2dn, ps2dn) at 0.8 v and 1.3 v of reverse bias, with the corner's junction capacitance.
-* the kit's diodes on this area stalled ngspice
-.subckt power_stage_well pwell dnw vss bias
+* the kit's diodes on this area stalled ngspice, and magic extracts under 0.2 pf of the p-well
+* junction, so these sit in the level above the drawn cell, for its schematic and its extraction alike
+.subckt power_stage_well pwell dnw vss
 .param pw_area=0.851e-6 pw_edge=3.909e-3 dnw_area=0.857e-6 dnw_edge=3.921e-3
 cpw pwell dnw {sw_pw_dnw_cj*pw_area/pow(1 + 0.8/0.58758, 0.33982) + 3.743e-10*sw_func_pw_dnw_cj*pw_edge/pow(1 + 0.8/0.5348, 0.23357)}
 cdn dnw vss {sw_dnw_sub_cj*dnw_area/pow(1 + 1.3/0.5348, 0.49) + 8.1664e-10*sw_func_dnw_sub_cj*dnw_edge/pow(1 + 1.3/0.5348, 0.20024)}
-xrbias bias dnw vss sky130_fd_pr__res_high_po w=0.35 l=4000
 .ends power_stage_well
 
 .subckt power_stage_inv in out vdd vss wn=1 wp=2

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the power stage of cells/power_stage.spice with gdstk, and check it by DRC, LVS and extraction."""
+"""Draw the power stage's core of cells/power_stage.spice with gdstk, and check it by DRC, LVS and extraction."""
 
 import argparse
 import collections
@@ -23,9 +23,11 @@ KLAYOUT_LAYERS = PDK / "libs.tech/klayout/tech/sky130A.lyp"
 MODELS = PDK / "libs.tech/combined/sky130.lib.spice"
 NETGEN_SETUP = PDK / "libs.tech/netgen/sky130A_setup.tcl"
 
-TOP = "power_stage"
+TOP = "power_stage_core"
 HALF = "power_stage_half"
-WELL = "power_stage_well"
+
+# the kit's mos capacitor has no terminal for its deep n-well, so each flying capacitor's well net is named here
+DEEP_WELLS = {"xc1": "c1w", "xc2": "c2w"}
 
 LAYERS = {
     "dnwell": (64, 18),
@@ -550,7 +552,7 @@ class Stage:
 
     def __init__(self, library, netlist):
         self.library, self.netlist = library, netlist
-        self.parts, self.checks, self.skipped = {}, {}, []
+        self.parts, self.checks = {}, {}
         self.tap = tap_pad(library)
 
     def kit_part(self, element, scope):
@@ -577,11 +579,10 @@ class Stage:
         if key in self.parts:
             return self.parts[key]
         subcircuit = self.netlist[name]
-        wells = {element.nets[0]: element.nets[1] for element in subcircuit.elements if element.model == WELL}
         children = []
         for element in subcircuit.elements:
             if not element.model:
-                self.skipped.append(f"{name}.{element.name}")
+                sys.exit(f"{name}.{element.name} is an ideal element, which the drawn cell can't hold")
             elif element.model in self.netlist:
                 child = self.netlist[element.model]
                 part = self.block(element.model, child_scope(child, element, scope))
@@ -589,9 +590,9 @@ class Stage:
             elif capacitor := array_of(element, scope):
                 roles = {"bottom": element.nets[0], "top": element.nets[1]}
                 if capacitor.deep_well:
-                    if element.nets[3] not in wells:
-                        sys.exit(f"no {WELL} in {name} holds the p-well of {element.name}")
-                    roles["well"] = wells[element.nets[3]]
+                    if DEEP_WELLS.get(element.name) not in subcircuit.ports:
+                        sys.exit(f"{name} has no port for the deep n-well of {element.name}")
+                    roles["well"] = DEEP_WELLS[element.name]
                 children.append((element, self.capacitor_part(capacitor), roles))
             elif element.model.startswith("sky130_fd_pr__"):
                 roles = dict(zip(("d", "g", "s", "b") if "fet" in element.model else ("p", "n"), element.nets))
@@ -663,7 +664,7 @@ def reference_netlist(netlist, name, nets, scope, prefix, lines):
     for element in netlist[name].elements:
         local = [nets.get(net, f"{prefix}{net}") for net in element.nets]
 
-        # ideal elements, the estimated well junctions among them, have nothing drawn
+        # ideal elements have nothing drawn
         if not element.model:
             continue
         if element.model in netlist:
@@ -802,7 +803,7 @@ def check_drc(gds):
     folder = gds.parent
     for stale in ("magic_drc.txt", "klayout_drc.lyrdb"):
         (folder / stale).unlink(missing_ok=True)
-    magic(MAGIC_DRC.format(gds=gds.name, cell="power_stage", report="magic_drc.txt"), folder, "magic_drc")
+    magic(MAGIC_DRC.format(gds=gds.name, cell=TOP, report="magic_drc.txt"), folder, "magic_drc")
     report = (folder / "magic_drc.txt").read_text() if (folder / "magic_drc.txt").exists() else ""
     total = re.search(r"^total (\d+)$", report, re.M)
     if total is None:
@@ -810,7 +811,7 @@ def check_drc(gds):
     magic_errors = int(total.group(1))
 
     # the deck's defaults leave the front-end and back-end rules off
-    run(["klayout", "-b", "-rd", f"input={gds.name}", "-rd", "top_cell=power_stage",
+    run(["klayout", "-b", "-rd", f"input={gds.name}", "-rd", f"top_cell={TOP}",
          "-rd", "report=klayout_drc.lyrdb", "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true",
          "-rd", "thr=1", "-r", str(KLAYOUT_DECK)], folder, "klayout_drc.log")
     try:
@@ -900,12 +901,11 @@ STAGE_REFERENCE = """* cells/power_stage.spice flattened to kit devices
 """
 
 
-def check_stage_lvs(gds, netlist, skipped):
+def check_stage_lvs(gds, netlist):
     devices = reference_netlist(netlist, TOP, {port: port for port in netlist[TOP].ports}, {}, "", [])
     reference = STAGE_REFERENCE.format(cell=TOP, pins=" ".join(netlist[TOP].ports), devices="\n".join(devices))
     matched, verdict, _, report = netgen_lvs(gds, TOP, "stage.spice", reference)
-    print(f"netgen lvs of {TOP} against cells/power_stage.spice, {len(devices)} kit devices, "
-          f"ideal elements left out: {' '.join(sorted(set(skipped)))}: {verdict}", report)
+    print(f"netgen lvs of {TOP} against cells/power_stage.spice, {len(devices)} kit devices: {verdict}", report)
     return matched
 
 
@@ -916,9 +916,9 @@ def extract_stage(gds, netlist):
     (folder / "stage.spice").unlink(missing_ok=True)
     magic(MAGIC_STAGE_EXTRACT.format(gds=f"../../{gds.name}", cell=TOP, netlist="stage.spice"), folder, "extract")
     text = (folder / "stage.spice").read_text()
-    header = re.search(rf"^\.subckt {TOP}_flat (.*)$", text, re.M | re.I)
+    header = re.search(rf"^\.subckt {TOP}_flat (.*(?:\n\+.*)*)$", text, re.M | re.I)
     ports = netlist[TOP].ports
-    if header is None or sorted(header.group(1).lower().split()) != sorted(ports):
+    if header is None or sorted(header.group(1).lower().replace("\n+", " ").split()) != sorted(ports):
         sys.exit(f"the extracted stage's ports are not {' '.join(ports)}, see {folder / 'stage.spice'}")
     text = text[:header.start()] + f".subckt {TOP} {' '.join(ports)}" + text[header.end():]
     text = re.sub(rf"^\.ends {TOP}_flat", f".ends {TOP}", text, flags=re.M | re.I)
@@ -1007,8 +1007,8 @@ def instances(cell, name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="draws the power stage of cells/power_stage.spice")
-    parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build/layout/power_stage.gds")
+    parser = argparse.ArgumentParser(description="draws the power stage's core of cells/power_stage.spice")
+    parser.add_argument("--out", type=pathlib.Path, default=ROOT / f"build/layout/{TOP}.gds")
     parser.add_argument("--drc", action="store_true", help="run magic's and klayout's kit decks on the stage")
     parser.add_argument("--extract", action="store_true",
                         help="extract the stage, and each array to compare its capacitance")
@@ -1056,7 +1056,7 @@ def main():
     for capacitor in CAPACITORS if args.lvs else ():
         if not check_lvs(arrays, capacitor):
             failed.append(f"lvs of {capacitor.name}")
-    if args.lvs and not check_stage_lvs(out, netlist, stage.skipped):
+    if args.lvs and not check_stage_lvs(out, netlist):
         failed.append(f"lvs of {TOP}")
     if args.extract:
         extract_stage(out, netlist)

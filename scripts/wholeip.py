@@ -245,7 +245,7 @@ def system_figures(table):
         raise MeasureError("the main clock has stopped")
     figures["clock_mhz"] = 1e-6 * (len(clocks) - 1) / (clocks[-1] - clocks[0])
     vctl_uw = 1e6 * average(time, column(table, "v(vloc)") * column(table, "i(vctlmeter)"), *window)
-    drive = column(table, "@r.xdut.xstage.xrhi.rbody[i]")
+    drive = column(table, "@r.xdut.xstage.xcore.xrhi.rbody[i]")
     figures["vctl_uw"] = vctl_uw
     figures["drive_from_vload_uw"] = 1e6 * average(time, np.abs(column(table, "v(vload)") * drive), *window)
     figures.update(decision_figures(table, release, window))

@@ -96,14 +96,26 @@ def test_transistor_pins_alternate_source_and_drain():
     assert min(b - a for a, b in zip(xs, xs[1:])) >= draw.PIN + 0.14
 
 
-def test_top_block_is_labelled_and_lists_its_ideal_elements(small):
+def test_top_block_is_labelled(small):
+    del small["stage_small"].elements[2]
     library = gdstk.Library()
-    stage = draw.Stage(library, small)
-    part = stage.block("stage_small", {})
+    part = draw.Stage(library, small).block("stage_small", {})
     assert part.pins == []
     assert {text.text for text in part.cell.labels} == {"a", "y", "vdd", "vss"}
-    assert stage.skipped == ["stage_small.cmid"]
     assert len({cell.name for cell in library.cells}) == len(library.cells)
+
+
+def test_ideal_element_in_the_drawn_cell_fails(small):
+    with pytest.raises(SystemExit, match="stage_small.cmid"):
+        draw.Stage(gdstk.Library(), small).block("stage_small", {})
+
+
+def test_drawn_core_brings_out_plates_and_wells():
+    netlist = draw.read_netlist(draw.SCHEMATIC)
+    ports = netlist[draw.TOP].ports
+    assert {"c1ba", "c2ba", "c1bb", "c2bb", "c1wa", "c2wa", "c1wb", "c2wb"} <= set(ports)
+    assert not any(not element.model for element in netlist[draw.TOP].elements)
+    assert [element.model for element in netlist["power_stage"].elements].count(draw.TOP) == 1
 
 
 

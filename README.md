@@ -51,7 +51,7 @@ In the system run at tt PV sits at 0.499 V and VLOC at 1.40 V, rst_n never falls
 
 The switches S1, S3 and S5 have their sources at PV, and their drivers run from the higher of VLOAD and VLOC. The stage testbench, which holds VLOC at 1.0 V, therefore delivers only 0.558 V at ss_cold (27.5%), while the whole IP, whose replica holds VLOC near 1.4 V, delivers 1.41 V there (doc/failures.rst, Stage held in a low state at ss_cold).
 
-The whole power stage is drawn (doc/power_stage_layout.png, `make layout`): scripts/draw_power_stage.py reads cells/power_stage.spice and draws every kit device, with the flying capacitors, Cin, Cout and the rail capacitor as arrays of 142 units and halves A and B as mirror images, in one row of 9.5 by 0.74 mm (7.0 mm2). Magic and KLayout find no DRC error, netgen matches the stage against cells/power_stage.spice without the estimated well capacitors, and each array extracts within 0.9% of the schematic's capacitance (flying capacitor 4.294 nF drawn against 4.266 nF at tt, 0.4 V). The whole-IP runs still use the schematic stage, for the reasons listed under power_stage_layout in signoff/pending.
+The power stage has two levels in cells/power_stage.spice. power_stage_core holds every kit device and is drawn, with the bottom plates and deep n-wells of the four flying capacitors brought out as ports. power_stage places it and adds, as estimated parasitics, the junctions from each flying capacitor's p-well to its deep n-well (244 pF from the kit's model at tt, of which Magic extracts 0.15 pF) and from that well to the substrate. scripts/draw_power_stage.py draws power_stage_core (doc/power_stage_layout.png, `make layout`), with the flying capacitors, Cin, Cout and the rail capacitor as arrays of 141 units and halves A and B as mirror images, in one row of 9.47 by 0.75 mm (7.08 mm2). In the run of `make layout` on the commit that split the stage, Magic and KLayout find no DRC error, netgen matches the core's 131 kit devices and 19 ports against cells/power_stage.spice, and each array extracts within 0.9% of the schematic's capacitance (flying capacitor 4.294 nF drawn against 4.266 nF at tt, 0.4 V). signoff/power_stage.toml checks the core alone, and its results are listed under power_stage_layout in signoff/pending. The whole-IP runs still use the schematic stage.
 
 ## Bench cell
 
@@ -66,11 +66,11 @@ make system
 make test
 ```
 
-signoff is a tool that the project needs (it is installed on the machine, not in the repository). `make signoff` runs `signoff run signoff/alrtripler.toml`, whole. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending. .ci/run installs what it uses, builds from source, runs the tests, the layout checks and the sign-off, and prints signoff/pending.
+signoff is a tool that the project needs (it is installed on the machine, not in the repository). `make signoff` runs `signoff run signoff/alrtripler.toml`, whole. signoff/power_stage.toml, of kind analog, judges the drawn core alone by DRC, LVS, extraction and the stage_charge_ratio row, on a testbench (benches/stage_drawn.spice) that includes the level above. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending. .ci/run installs what it uses, builds from source, runs the tests, the layout checks and the sign-off, and prints signoff/pending.
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the power stage (build/layout/power_stage.gds) and runs Magic and KLayout DRC, netgen LVS of each capacitor array and of the whole stage, and Magic's capacitance extraction |
+| `make layout` | draws the power stage's core (build/layout/power_stage_core.gds) and runs Magic and KLayout DRC, netgen LVS of each capacitor array and of the whole core, and Magic's capacitance extraction |
 | `make tight` | reruns the system deck of the last `make system` at reltol 1e-4, chgtol 1e-14 and vntol 1e-6 with no time limit, into runs/system-tt-reltol1e-4.txt |
 | `make timesteps` | the coldstart deck at 5, 10 and 20 ns largest time step at each corner, into runs/timesteps.md |
 | `make logic` | the controller's Icarus testbench (tests/cases/tb_mppt_ctrl.sv) on the RTL |
