@@ -49,7 +49,7 @@ Stage never started
    With the rail on VLOAD, the charge-phase ground switches S2 and S4 were driven from that rail too, so at 0 V nothing charged the flying capacitors. S2 and S4 are now driven from VCTL, where 1.2 V of gate drive is ample for a switch to ground.
 
 Deep n-well junction diodes stalled the simulator
-   With the kit's pw2dn and ps2dn junctions of 0.76 mm2 on each flying capacitor, ngspice took minutes per microsecond, whether the wells were biased through a resistor or a diode-connected pfet, and whether forward biased or not. Raising chgtol to 3e-13 cured it, but then the phase generator's latches flipped unseen again at 1.5 V. The well junctions are left out of the schematic for now and listed in signoff/pending.
+   With the kit's pw2dn and ps2dn junctions of 0.76 mm2 on each flying capacitor, ngspice took minutes per microsecond, whether the wells were biased through a resistor or a diode-connected pfet, and whether forward biased or not. Raising chgtol to 3e-13 cured it, but then the phase generator's latches flipped unseen again at 1.5 V. The junctions are simulated instead as the capacitance of the kit's junction model at its bias, marked beside each capacitor as an estimated parasitic.
 
 Well junctions refused by sign-off LVS
    The estimated well-junction capacitors sat inside the drawn stage's schematic, and signoff's LVS refuses ideal elements. The stage is now split into power_stage_core, which holds only kit devices and is drawn, and power_stage, which adds the estimated junctions at the core's bottom-plate and deep n-well ports. signoff's own flat extraction of the core (18,136 devices, 2,391 capacitors) did not finish the stage testbench at tt within its 40 minutes, so signoff/power_stage.toml simulates make layout's extraction, whose parallel units are merged. Magic extracts 0.15 pF from each p-well to its deep n-well but 103 pF from the deep n-well to the substrate, so on the extraction power_stage counts that second junction twice (38.8 pF estimated at tt). In the run of signoff/power_stage.toml on the commit that added it, the stage testbench at tt gives 71.4% on the extraction against 81.6% on the schematic.
@@ -230,7 +230,7 @@ Stage start at ss_cold moved by a clock cycle
    At ss_cold the stage started 0.65 us earlier with trtol 10 and 1.1 us earlier with trtol 14 (VLOAD passing 0.5 V at 35.8 and 35.3 us against 36.4 us), so the 40 to 60 us averages of VLOAD and the cell current moved by up to 1.4%. A run with the tighter 2.5 ns step limit moved them by 1.0% and started the stage at 35.6 us, so the start-up instant at ss_cold is known only to about a microsecond at the whole-IP tolerances. The settled figures and the reset release (within 31 ns) are not affected.
 
 Comparator master latch flipped between two time points
-   On the system testbench at tt with a 5 ns step limit, the comparator's master latch held 1.38 V for 180 ns with the strobe high and its input steady, then fell to 0 V within one 3.3 ns time point at 60.36 us while no saved node moved. The read decision came out rising with live 37.8 mV below held, the climber took the other branch, and VCTRL ended 23% lower. The same probe at 10 ns and 2.5 ns kept the state. The latch nodes are a few femtofarads, so at chgtol 1e-13 the truncation-error test does not see a jump on them, and Newton most likely settled in the latch's other stable state. This breaks the rule that no latch decision may depend on the simulator settings, and is open for the comparator.
+   On the system testbench at tt with a 5 ns step limit, the comparator's master latch held 1.38 V for 180 ns with the strobe high and its input steady, then fell to 0 V within one 3.3 ns time point at 60.36 us while no saved node moved. The read decision came out rising with live 37.8 mV below held, the climber took the other branch, and VCTRL ended 23% lower. The same probe at 10 ns and 2.5 ns kept the state. The latch nodes are a few femtofarads, so at chgtol 1e-13 the truncation-error test does not see a jump on them, and Newton most likely settled in the latch's other stable state. This breaks the rule that no latch decision may depend on the simulator settings. The register was redesigned (next entry).
 
 Capture register flipped with the step limit
    The capture register was a master-slave pair of minimum cross-coupled inverters with a few femtofarads on each storage node, so at chgtol 1e-13 a flip inside one time point passed the truncation test. The latch testbench (the comparator alone, 50 mV supply steps at 1.5 MHz with 1 ns edges, 20 mV ground bounce and one strobe every 32 clocks) showed it in schematic runs, but in the slave rather than the master. With the strobe low the slave flipped in the same time point in which the master's output switched, in 0 to 2 of 16 strobe periods at tt and 0 to 3 at ff_hot, depending on the step limit (2.5 to 20 ns) and reltol (2e-3 or 1e-4). Each storage node is now moved only by a clocked stack and holds 0.2 pF against keepers of at most 2.2 uA, so one 20 ns step can move it by about 0.2 V, and the same runs showed no flip and no wrong capture at tt (1.2 and 1.4 V) and ff_hot. At ss_cold the testbench stalls with either register while the ground bounces, and without the bounce the old register flipped in 3 of the 8 settings and the new one in neither of the two settings that finished (2.5 and 5 ns at reltol 2e-3).
@@ -246,3 +246,6 @@ First comparison read the front end's start-up
 
 A strong decision outvoted the next weak one
    The comparator's inputs are swapped every step, so two steps in the same direction need opposite comparator outputs. In the tracking climb at 6.4 us steps, the first decision after release came out rising with live 3 mV below held, because the preamplifiers still held the previous step's larger difference of the other sign. The preamplifiers' outputs are now shorted while the hold samples (eq = sample), so every comparison starts from balance. With both changes the system runs settled in 165.9, 293.0 and 38.0 us with no wrong decision at any corner, the tracking climb made none of 24, and the frontend testbench decided the 0.4 mV step correctly in all 12 runs.
+
+Mismatch samples stayed at the fast end
+   With 32-cycle steps and the equalised preamplifiers, the tracking run without mismatch ended at 99.91% of the sweep's best with no wrong decision, but mismatch samples 1 to 4 ended at 91.5, 89.8, 91.4 and 100.0%, three of them with VCTRL still between 0.80 and 0.87 V (samples 5 and 6 were stopped unfinished). At VCTRL 0.85 V the clock runs near 5 MHz, so a step lasts 6.4 us, and a fine step moves VLOAD by only 1 to 2 mV by the strobe, of which the comparator sees about a third. A sample's offset of a few millivolts referred to VLOAD then sets every decision, and with the chopped inputs the climber turns at every other step and stays where it is (sample 2: 19 wrong decisions). The step at the top of the high range is still too short for the front end, and tracking_mismatch stays listed in signoff/pending.
