@@ -1,5 +1,8 @@
 power stage at a fixed clock from the bench cell into 1.5 kohm
 
+* the level above the drawn core
+.include ../cells/power_stage.spice
+
 * bench cell
 xcell cell 0 pv_cell sun={sun}
 vpv cell pv 0

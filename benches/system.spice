@@ -1,5 +1,9 @@
 alrtripler from 0 v on the bench cell into 1.5 kohm, climber free
 
+* the levels above the listed blocks
+.include ../cells/alrtripler.spice
+.include ../cells/power_stage.spice
+
 * whole-ip settings, looser than the block testbenches' for run time; the wrong_decisions
 * figure shows that no comparator decision depends on them
 .option reltol=2e-3 chgtol=1e-13 vntol=1e-5

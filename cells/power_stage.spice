@@ -4,11 +4,11 @@
 xcore pv vss vload vdrv pa pr pb skip_n vbn vref vload_high c1ba c2ba c1bb c2bb c1wa c2wa c1wb c2wb
 + power_stage_core
 
-* well junctions of the flying capacitors, estimated
-xw1a c1ba c1wa vss power_stage_well
-xw2a c2ba c2wa vss power_stage_well
-xw1b c1bb c1wb vss power_stage_well
-xw2b c2bb c2wb vss power_stage_well
+* p-well junctions of the flying capacitors, estimated
+xw1a c1ba c1wa power_stage_well
+xw2a c2ba c2wa power_stage_well
+xw1b c1bb c1wb power_stage_well
+xw2b c2bb c2wb power_stage_well
 .ends power_stage
 
 * the drawn stage, kit devices only, with the flying capacitors' bottom plates and deep n-wells brought out
@@ -152,15 +152,15 @@ xs3v pv chgv c2t vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=15 as=15 pd=105
 xs5v pv trv c1b vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=15 as=15 pd=105 ps=105
 .ends power_stage_half
 
-* estimated parasitic: the p-well to deep n-well and deep n-well to substrate junctions of one
-* flying capacitor, with the drawn array's areas and edges, as capacitors from the kit's junction
-* models (pw2dn, ps2dn) at 0.8 v and 1.3 v of reverse bias, with the corner's junction capacitance.
-* the kit's diodes on this area stalled ngspice, and magic extracts under 0.2 pf of the p-well
-* junction, so these sit in the level above the drawn cell, for its schematic and its extraction alike
-.subckt power_stage_well pwell dnw vss
-.param pw_area=0.851e-6 pw_edge=3.909e-3 dnw_area=0.857e-6 dnw_edge=3.921e-3
+* estimated parasitic: the p-well to deep n-well junction of one flying capacitor, with the drawn
+* array's area and edge, as a capacitor from the kit's pw2dn model at 0.8 v of reverse bias and the
+* corner's junction capacitance. the kit's diode on this area stalled ngspice, and magic extracts
+* under 0.2 pf of it, so it sits in the level above the drawn cell. the deep n-well to substrate
+* junction is in the extraction (103 pf each, magic's fixed per-area value, against 38.8 pf from the
+* kit's model at 1.3 v), so a schematic-only run leaves it out
+.subckt power_stage_well pwell dnw
+.param pw_area=0.851e-6 pw_edge=3.909e-3
 cpw pwell dnw {sw_pw_dnw_cj*pw_area/pow(1 + 0.8/0.58758, 0.33982) + 3.743e-10*sw_func_pw_dnw_cj*pw_edge/pow(1 + 0.8/0.5348, 0.23357)}
-cdn dnw vss {sw_dnw_sub_cj*dnw_area/pow(1 + 1.3/0.5348, 0.49) + 8.1664e-10*sw_func_dnw_sub_cj*dnw_edge/pow(1 + 1.3/0.5348, 0.20024)}
 .ends power_stage_well
 
 .subckt power_stage_inv in out vdd vss wn=1 wp=2

@@ -54,6 +54,9 @@ Deep n-well junction diodes stalled the simulator
 Well junctions refused by sign-off LVS
    The estimated well-junction capacitors sat inside the drawn stage's schematic, and signoff's LVS refuses ideal elements. The stage is now split into power_stage_core, which holds only kit devices and is drawn, and power_stage, which adds the estimated junctions at the core's bottom-plate and deep n-well ports. signoff's own flat extraction of the core (18,136 devices, 2,391 capacitors) did not finish the stage testbench at tt within its 40 minutes, so signoff/power_stage.toml simulates make layout's extraction, whose parallel units are merged. Magic extracts 0.15 pF from each p-well to its deep n-well but 103 pF from the deep n-well to the substrate, so on the extraction power_stage counts that second junction twice (38.8 pF estimated at tt). In the run of signoff/power_stage.toml on the commit that added it, the stage testbench at tt gives 71.4% on the extraction against 81.6% on the schematic.
 
+Deep n-well junction counted twice on the extraction
+   With the drawn core extracted, power_stage still added its estimate of each deep n-well's junction to the substrate (38.8 pF at tt), which the extraction already holds as a 103 pF capacitor from Magic's fixed per-area value. power_stage now adds only the p-well to deep n-well junction, which Magic extracts as 0.15 pF. The extracted runs therefore count the larger, bias-independent value, about 1.7% of C in series with the p-well junction against the plan's 1.5%, and a schematic-only run leaves that junction out. In the stage testbench at tt on the extraction (signoff sim of the stage testbench on the commit that made this change) the stage gives 1.295 V at 74.0% and a current ratio of 3.57, against 1.339 V at 81.6% on the schematic, and the charge reuse adds 9.6 points.
+
 Stage held in a low state at ss_cold
    With S1, S3 and S5 driven from VLOAD, whose sources sit at PV, the stage had two stable states at ss_cold. In the system run VLOAD reached 1.34 V, a dip of VLOC to 1.05 V skipped a few cycles, VLOAD fell towards 1.0 V, and it then stayed near 0.79 V (15 of 51 decisions wrong, 36.6% efficiency), because with 0.2 V of gate drive the switches hardly conduct (even at 0.6 V ron.csv gives 199 kOhm um for nfet_01v8_lvt at ss, 0 C). The stage testbench at ss_cold and VLOC 1.0 V gave 0.337 V. Three attempts are recorded.
 

@@ -24,6 +24,8 @@ MODELS = PDK / "libs.tech/combined/sky130.lib.spice"
 NETGEN_SETUP = PDK / "libs.tech/netgen/sky130A_setup.tcl"
 
 TOP = "power_stage_core"
+# devices that the testbenches probe by their schematic names
+PROBED = ("xrhi",)
 HALF = "power_stage_half"
 
 # the kit's mos capacitor has no terminal for its deep n-well, so each flying capacitor's well net is named here
@@ -923,6 +925,7 @@ def extract_stage(gds, netlist):
     text = text[:header.start()] + f".subckt {TOP} {' '.join(ports)}" + text[header.end():]
     text = re.sub(rf"^\.ends {TOP}_flat", f".ends {TOP}", text, flags=re.M | re.I)
     text = joined_resistors(text, ports)
+    text = probed_names(text, netlist[TOP])
     out = gds.parent / f"{TOP}_extracted.spice"
     out.write_text(text)
     devices = len(re.findall(r"^X", text, re.M))
@@ -987,6 +990,33 @@ def joined_resistors(text, ports):
             out += joined
         out.append(line)
     return "\n".join(out) + "\n"
+
+
+def probed_names(text, top):
+    """The schematic's names for the devices that the testbenches probe.
+
+    The whole-IP testbenches read the gate-drive current in the rail resistor, which the flat
+    extraction numbers like any other. It is found by its model, size and port end, and written with
+    that end first, so the current keeps its sign."""
+    lines = text.splitlines()
+    for name in PROBED:
+        device = next(element for element in top.elements if element.name == name)
+        port = next(net for net in device.nets[:2] if net in top.ports)
+        sizes = {key: float(value) for key, value in device.values.items()}
+        found = []
+        for index, line in enumerate(lines):
+            words = line.split()
+            if line[:1] != "X" or len(words) < 5 or words[4] != device.model or port not in words[1:3]:
+                continue
+            values = dict(word.split("=", 1) for word in words[5:] if "=" in word)
+            if all(key in values and abs(float(values[key]) - size) <= 1e-6 * size for key, size in sizes.items()):
+                found.append(index)
+        if len(found) != 1:
+            sys.exit(f"{len(found)} extracted devices match the schematic's {name}, one was expected")
+        words = lines[found[0]].split()
+        other = words[2] if words[1] == port else words[1]
+        lines[found[0]] = " ".join([name.capitalize(), port, other] + words[3:])
+    return "\n".join(lines) + "\n"
 
 
 def picture(gds, png, width, height):

@@ -365,6 +365,27 @@ def run_deck(deck_text, folder, name, minutes):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
+def levels_above(body, folder, netlist_text):
+    """The deck's includes put in place, less the subcircuits that the netlist defines.
+
+    The levels above the listed blocks come in through the testbench, as signoff does for a plain
+    deck, so the netlist's own cells (an extracted block among them) stand for their copies there."""
+    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+
+    def without_defined(match):
+        return "" if match[1].lower() in defined else match[0]
+
+    def inlined(match):
+        path = folder / match[1]
+        if not path.is_file():
+            raise MeasureError(f"the testbench includes {match[1]}, which is not found")
+        text = re.sub(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", without_defined, path.read_text(),
+                      flags=re.M | re.I | re.S)
+        return f"* {match[1]}\n{text.strip()}\n"
+
+    return re.sub(r"^\.include\s+(\S+)[ \t]*$", inlined, body, flags=re.M | re.I)
+
+
 def bench_deck(path, parameters, netlist=None, options=""):
     """A testbench deck with the kit header, the cells and the corner's parameters put in."""
     text = Path(path).read_text().replace("$ROOT", str(Path.cwd()))
@@ -375,6 +396,7 @@ def bench_deck(path, parameters, netlist=None, options=""):
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".param {name}={value}" for name, value in parameters.items()]
+    body = levels_above(body, Path(path).parent, Path(netlist).read_text())
     if options.strip():
         # after the deck's own options, which it overrides
         if "\n.control" not in body:

@@ -146,3 +146,32 @@ def test_segment_on_a_port_is_kept_whole():
     lines = draw.joined_resistors(text, ["a", "y", "vss"]).splitlines()
     assert sorted(line for line in lines if line.startswith("Xr")) == [
         "Xr0 a n1 vss sky130_fd_pr__res_high_po_0p35 l=50", "Xr1 n1 y vss sky130_fd_pr__res_high_po_0p35 l=75"]
+
+
+PROBED = """\
+.subckt stage_small a y vss
+xrsense a mid vss sky130_fd_pr__res_high_po w=10 l=1.5
+xrload mid y vss sky130_fd_pr__res_high_po_0p35 l=50
+.ends stage_small
+"""
+
+
+def test_probed_resistor_gets_its_schematic_name_and_direction(monkeypatch, tmp_path):
+    monkeypatch.setattr(draw, "TOP", "stage_small")
+    monkeypatch.setattr(draw, "PROBED", ("xrsense",))
+    (tmp_path / "stage_small.spice").write_text(PROBED)
+    top = draw.read_netlist(tmp_path / "stage_small.spice")["stage_small"]
+    extracted = ("X0 y a_5# vss sky130_fd_pr__res_high_po_0p35 l=50\n"
+                 "X1 a_5# a vss sky130_fd_pr__res_high_po w=10 l=1.5\n")
+    lines = draw.probed_names(extracted, top).splitlines()
+    assert lines == ["X0 y a_5# vss sky130_fd_pr__res_high_po_0p35 l=50",
+                     "Xrsense a a_5# vss sky130_fd_pr__res_high_po w=10 l=1.5"]
+
+
+def test_probed_resistor_missing_from_the_extraction_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(draw, "TOP", "stage_small")
+    monkeypatch.setattr(draw, "PROBED", ("xrsense",))
+    (tmp_path / "stage_small.spice").write_text(PROBED)
+    top = draw.read_netlist(tmp_path / "stage_small.spice")["stage_small"]
+    with pytest.raises(SystemExit, match="0 extracted devices"):
+        draw.probed_names("X1 a_5# a vss sky130_fd_pr__res_high_po w=10 l=3\n", top)

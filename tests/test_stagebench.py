@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -9,23 +10,30 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import stagebench  # noqa: E402
 from wholeip import MeasureError  # noqa: E402
 
+CORE = "xcore pv vss vload vdrv pa pr pb skip_n vbn vref vload_high c1ba c2ba\n+ power_stage_core\n"
 
-def test_reuse_held_open_in_the_copy():
+
+def test_reuse_phase_tied_low_in_the_copy():
     cells = (ROOT / "cells" / "power_stage.spice").read_text()
-    assert "xgre1 nrskip gre vdrv vss power_stage_inv" in cells
     copy = stagebench.without_reuse(cells)
-    assert "xgre1 nrskip" not in copy
-    assert copy.count(stagebench.REUSE_HELD_OPEN) == 1
+    assert "xcore pv vss vload vdrv pa vss pb skip_n" in copy
     assert len(copy.splitlines()) == len(cells.splitlines())
 
 
-def test_missing_or_doubled_driver_fails():
-    with pytest.raises(MeasureError):
-        stagebench.without_reuse("xgre2 nrskip gre vdrv vss power_stage_inv\n")
-    with pytest.raises(MeasureError):
-        stagebench.without_reuse("xgre1 nrskip gre vdrv vss power_stage_inv\n" * 2)
+def test_reuse_phase_drives_only_the_reuse_switches():
+    cells = (ROOT / "cells" / "power_stage.spice").read_text()
+    core = re.search(r"^\.subckt power_stage_core .*?^\.ends", cells, re.M | re.S).group(0)
+    users = [line for line in core.splitlines()[2:] if re.search(r"(?<!\S)pr(?!\S)", line)]
+    assert users == ["xskipr pr skip_n nrskip vdrv vss power_stage_nand"]
 
 
-def test_any_driver_input_is_held_open():
-    copy = stagebench.without_reuse("xgre1 naskip gre vdrv vss power_stage_inv wn=1 wp=2\n")
-    assert copy == stagebench.REUSE_HELD_OPEN + " wn=1 wp=2\n"
+def test_missing_or_doubled_core_fails():
+    with pytest.raises(MeasureError):
+        stagebench.without_reuse(CORE.replace("xcore", "xstage"))
+    with pytest.raises(MeasureError):
+        stagebench.without_reuse(CORE * 2)
+
+
+def test_extracted_core_is_held_open_the_same_way():
+    copy = stagebench.without_reuse(CORE)
+    assert copy.startswith("xcore pv vss vload vdrv pa vss pb skip_n")

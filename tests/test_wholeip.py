@@ -273,13 +273,32 @@ def test_bench_deck_puts_in_header_cells_parameters_and_options(monkeypatch, tmp
     deck = tmp_path / "deck.spice"
     deck.write_text("title line\n.option reltol=2e-3\n.model m d_cosim sim_args=[\"$ROOT/x.vvp\"]\nr1 a 0 1\n"
                     ".control\ntran 1n 1u\n.endc\n.end\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt leaf a\n.ends leaf\n")
     monkeypatch.setenv("SIGNOFF_HEADER", "/h/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/n/cells.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
     text = wholeip.bench_deck(deck, {"sun": "0.5"}, options="reltol=1e-4")
     lines = text.splitlines()
-    assert lines[:5] == ["title line", ".include /h/header.spice", ".include /n/cells.spice", ".param sun=0.5",
+    assert lines[:5] == ["title line", ".include /h/header.spice", f".include {cells}", ".param sun=0.5",
                          ".option reltol=2e-3"]
     # the added options come after the deck's own, so they take effect
     assert lines.index(".option reltol=1e-4") == lines.index(".control") - 1
     assert f'sim_args=["{Path.cwd()}/x.vvp"]' in text
     assert ".option reltol=1e-4" not in wholeip.bench_deck(deck, {"sun": "0.5"})
+
+
+def test_levels_above_come_in_without_the_listed_cells(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "upper.spice").write_text(
+        "* upper\n.subckt upper a\nxleaf a leaf\n.ends upper\n\n.subckt LEAF a\nr1 a 0 1\n.ends leaf\n")
+    (tmp_path / "benches").mkdir()
+    body = "\n.include ../cells/upper.spice\nxdut n upper\n"
+    text = wholeip.levels_above(body, tmp_path / "benches", ".subckt leaf a\nr1 a 0 2\n.ends leaf\n")
+    assert ".subckt upper a" in text and "xleaf a leaf" in text
+    assert "LEAF" not in text and "r1 a 0 1" not in text
+    assert ".include" not in text
+
+
+def test_missing_level_above_fails(tmp_path):
+    with pytest.raises(wholeip.MeasureError, match="not found"):
+        wholeip.levels_above(".include ../cells/none.spice\n", tmp_path, "")
