@@ -5,8 +5,11 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/alrtripler.toml
 CONTROLLER := build/rtl/mppt_ctrl.spice
 COSIM := build/rtl/mppt_ctrl_cosim.spice
+STAGE := build/layout/power_stage_core_extracted.spice
 
-.PHONY: all controller system tight test layout logic signoff pending tables cell timesteps clean
+.DELETE_ON_ERROR:
+
+.PHONY: all controller system tight steplimit test layout logic signoff pending tables cell timesteps clean
 
 all: controller
 
@@ -26,18 +29,27 @@ $(COSIM): $(CONTROLLER) scripts/cosim_ctrl.py
 	$(PYTHON) scripts/cosim_ctrl.py
 
 # main job: the whole IP from 0 V at 100% AM1, typical corner
-system: controller
+system: controller $(STAGE)
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim $(CONFIG) system --corner tt
 
 # the main job again at reltol 1e-4 with no time limit, on the kit header and cells of the
 # last make system, recorded beside the ci settings' run
 TIGHT_FROM := build/signoff/alrtripler.sim.system/spec/system/tt_sun_1.0
-tight: controller
+tight: controller $(STAGE)
 	test -f $(TIGHT_FROM)/header.spice || { echo "make system first" >&2; exit 1; }
 	mkdir -p build/tight runs
 	SIGNOFF_HEADER=$(abspath $(TIGHT_FROM))/header.spice SIGNOFF_NETLIST=$(abspath $(TIGHT_FROM))/cells.spice \
 		SIGNOFF_DIR=$(abspath build/tight) SIGNOFF_SUN=1.0 $(PYTHON) scripts/wholeip.py system-run --minutes 600 \
 		--options "reltol=1e-4 chgtol=1e-14 vntol=1e-6" | tee runs/system-tt-reltol1e-4.txt
+
+# the main job again with a 5 ns largest time step, on the same kit header and cells, to show that
+# no latch decision follows the step
+steplimit: controller $(STAGE)
+	test -f $(TIGHT_FROM)/header.spice || { echo "make system first" >&2; exit 1; }
+	mkdir -p build/steplimit runs
+	SIGNOFF_HEADER=$(abspath $(TIGHT_FROM))/header.spice SIGNOFF_NETLIST=$(abspath $(TIGHT_FROM))/cells.spice \
+		SIGNOFF_DIR=$(abspath build/steplimit) SIGNOFF_SUN=1.0 $(PYTHON) scripts/wholeip.py system-run --minutes 240 \
+		--step-limit 5n | tee runs/system-tt-step5n.txt
 
 test: controller
 	$(PYTHON) -m pytest -q tests
@@ -46,19 +58,23 @@ test: controller
 layout: $(VENV)/ready
 	$(PYTHON) scripts/draw_power_stage.py --extract --lvs --drc --png doc/power_stage_layout.png
 
+# the drawn core, checked, which the whole-IP testbenches simulate from its extraction
+$(STAGE): cells/power_stage.spice scripts/draw_power_stage.py $(VENV)/ready
+	$(PYTHON) scripts/draw_power_stage.py --extract --lvs --drc
+
 logic:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/tb_mppt_ctrl rtl/mppt_ctrl.sv tests/cases/tb_mppt_ctrl.sv
 	vvp -n build/logic/tb_mppt_ctrl
 
-signoff: controller
+signoff: controller $(STAGE)
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run $(CONFIG)
 
 pending:
 	@cat signoff/pending
 
 # coldstart deck at three maximum time steps at each corner, recorded under runs/
-timesteps: controller
+timesteps: controller $(STAGE)
 	PATH="$(abspath $(VENV))/bin:$$PATH" $(PYTHON) scripts/timesteps.py
 
 # generated sources, committed with their generators

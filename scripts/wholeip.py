@@ -426,7 +426,15 @@ def controller_power(folder, vctl, clock_hz, minutes):
     return figures["ctrl_uw"]
 
 
-def system_command(minutes, options=""):
+def limited_step(deck, limit):
+    """The deck with its transient's largest time step set to limit."""
+    deck, count = re.subn(r"^tran (\S+) (\S+) uic$", rf"tran \1 \2 0 {limit} uic", deck, flags=re.M)
+    if count != 1:
+        raise MeasureError("the deck has no single 'tran STEP STOP uic' line for a step limit")
+    return deck
+
+
+def system_command(minutes, options="", step_limit=""):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     sun = os.environ.get("SIGNOFF_SUN")
     if sun is None:
@@ -434,6 +442,8 @@ def system_command(minutes, options=""):
     spiceinit(folder)
     deck = bench_deck(ROOT / "benches" / "system.spice", {"sun": sun, "vdd": os.environ.get("SIGNOFF_VDD", "1.2")},
                       options=options)
+    if step_limit:
+        deck = limited_step(deck, step_limit)
     cpu = run_deck(deck, folder, "system", minutes)
     table = read_table(folder / TABLE)
     figures = system_figures(table)
@@ -462,10 +472,11 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--minutes", type=float, default=25)
     parser.add_argument("--options", default="", help="simulator options added to the whole-IP deck")
+    parser.add_argument("--step-limit", default="", help="largest time step of the system run, such as 5n")
     args = parser.parse_args(argv)
     try:
         if args.bench == "system-run":
-            figures = system_command(args.minutes, args.options)
+            figures = system_command(args.minutes, args.options, args.step_limit)
         else:
             figures = MEASURES[args.bench](args.folder or os.environ.get("SIGNOFF_DIR", "."))
     except (MeasureError, subprocess.TimeoutExpired) as error:

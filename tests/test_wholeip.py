@@ -302,3 +302,10 @@ def test_levels_above_come_in_without_the_listed_cells(tmp_path):
 def test_missing_level_above_fails(tmp_path):
     with pytest.raises(wholeip.MeasureError, match="not found"):
         wholeip.levels_above(".include ../cells/none.spice\n", tmp_path, "")
+
+
+def test_step_limit_goes_into_the_single_tran_line():
+    deck = "title\n.control\ntran 10n 600u uic\n.endc\n"
+    assert "tran 10n 600u 0 5n uic" in wholeip.limited_step(deck, "5n")
+    with pytest.raises(wholeip.MeasureError):
+        wholeip.limited_step(deck.replace("uic", ""), "5n")
