@@ -9,7 +9,7 @@ STAGE := build/layout/power_stage_core_extracted.spice
 
 .DELETE_ON_ERROR:
 
-.PHONY: all controller system tight steplimit test layout logic signoff pending tables cell timesteps clean
+.PHONY: all controller system tight steplimit lowlight test layout logic signoff pending tables cell timesteps clean
 
 all: controller
 
@@ -50,6 +50,12 @@ steplimit: controller $(STAGE)
 	SIGNOFF_HEADER=$(abspath $(TIGHT_FROM))/header.spice SIGNOFF_NETLIST=$(abspath $(TIGHT_FROM))/cells.spice \
 		SIGNOFF_DIR=$(abspath build/steplimit) SIGNOFF_SUN=1.0 $(PYTHON) scripts/wholeip.py system-run --minutes 240 \
 		--step-limit 5n | tee runs/system-tt-step5n.txt
+
+# the whole IP with the light stepped from 100% to 20% AM1 at each corner, recorded under runs/
+lowlight: controller $(STAGE)
+	mkdir -p runs
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim $(CONFIG) lowlight --corner tt,ss_cold,ff_hot -j 3 \
+		--out build/signoff/lowlight | tee runs/lowlight.txt
 
 test: controller
 	$(PYTHON) -m pytest -q tests

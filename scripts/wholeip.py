@@ -277,6 +277,33 @@ def coldstart_figures(table):
     return figures
 
 
+def lowlight_figures(table, tdim):
+    """The supplies after the light falls to 20%, and the share of main cycles that the stage skips."""
+    time = column(table, "time")
+    release, figures = reset_figures(table)
+    if time[-1] < tdim + 2 * SETTLE_DWELL:
+        raise MeasureError("the run ends too soon after the light falls")
+    vloc = column(table, "v(vloc)")
+    figures["vloc_dim_min_v"] = minimum_after(time, vloc, tdim)
+    window = (time[-1] - SETTLE_DWELL / 2, time[-1])
+    supply = supply_figures(table, window)
+    figures.update({f"{name.removesuffix('_v')}_dim_v": value for name, value in supply.items()
+                    if name in ("vload_v", "pv_v", "vloc_v")})
+    clocks = logic_rises(table, "v(xdut.clk)")
+    clocks = clocks[clocks > window[0]]
+    if len(clocks) < 2:
+        raise MeasureError("the main clock has stopped after the light fell")
+    skip_n = np.interp(clocks, time, column(table, "v(xdut.skip_n)")) > 0.5 * np.interp(clocks, time, vloc)
+    figures["skipped_pct"] = 100 * float(np.mean(~skip_n))
+    figures.update(decision_figures(table, release, window))
+    return figures
+
+
+def lowlight_from_folder(folder):
+    timing = log_parameters(Path(folder) / "run.log", ["tdim"])
+    return lowlight_figures(read_table(Path(folder) / TABLE), **timing)
+
+
 def log_parameters(path, names):
     """Bench parameters that a deck echoes as name = value."""
     path = Path(path)
@@ -463,6 +490,7 @@ MEASURES = {
     "system": lambda folder: system_figures(read_table(Path(folder) / TABLE)),
     "coldstart": lambda folder: coldstart_figures(read_table(Path(folder) / TABLE)),
     "tracking": tracking_from_folder,
+    "lowlight": lowlight_from_folder,
 }
 
 

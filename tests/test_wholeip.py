@@ -309,3 +309,10 @@ def test_step_limit_goes_into_the_single_tran_line():
     assert "tran 10n 600u 0 5n uic" in wholeip.limited_step(deck, "5n")
     with pytest.raises(wholeip.MeasureError):
         wholeip.limited_step(deck.replace("uic", ""), "5n")
+
+
+def test_lowlight_run_ending_soon_after_the_dim_fails():
+    time, rst_n, vloc = reset_waveforms()
+    table = {"time": time, "v(xdut.rst_n)": rst_n, "v(vloc)": vloc}
+    with pytest.raises(MeasureError, match="too soon"):
+        wholeip.lowlight_figures(table, tdim=100e-6)
