@@ -49,13 +49,17 @@ steplimit: controller $(STAGE)
 	mkdir -p build/steplimit runs
 	SIGNOFF_HEADER=$(abspath $(TIGHT_FROM))/header.spice SIGNOFF_NETLIST=$(abspath $(TIGHT_FROM))/cells.spice \
 		SIGNOFF_DIR=$(abspath build/steplimit) SIGNOFF_SUN=1.0 $(PYTHON) scripts/wholeip.py system-run --minutes 240 \
-		--step-limit 5n | tee runs/system-tt-step5n.txt
+		--step-limit 5n > build/steplimit/figures.txt
+	{ echo "# make steplimit on commit $$(git rev-parse --short HEAD), on the cells of the last make system"; \
+		cat build/steplimit/figures.txt; } | tee runs/system-tt-step5n.txt
 
 # the whole IP with the light stepped from 100% to 20% AM1 at each corner, recorded under runs/
 lowlight: controller $(STAGE)
 	mkdir -p runs
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim $(CONFIG) lowlight --corner tt,ss_cold,ff_hot -j 3 \
-		--out build/signoff/lowlight | tee runs/lowlight.txt
+		--out build/signoff/lowlight > build/lowlight.txt
+	{ echo "# make lowlight on commit $$(git rev-parse --short HEAD), with the extracted power stage core"; \
+		cat build/lowlight.txt; } | tee runs/lowlight.txt
 
 test: controller
 	$(PYTHON) -m pytest -q tests

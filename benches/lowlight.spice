@@ -1,4 +1,4 @@
-alrtripler from 0 v at 100% am1, the light dimmed to 20% am1 at 300 us, climber free
+alrtripler from 0 v at 100% am1, the light dimmed to 20% am1 at 300 us, low-light range, climber free
 
 * the levels above the listed blocks
 .include ../cells/alrtripler.spice
@@ -22,7 +22,8 @@ vpv cell pv 0
 vctlmeter vloc vctl 0
 
 * straps
-rrange vloc range 10k
+* the low-light range, as a system that expects dim light selects it
+rrange range 0 10k
 rfix fix 0 10k
 
 xdut pv 0 vload vloc vctl range fix vctrl pgood alrtripler

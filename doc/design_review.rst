@@ -19,7 +19,7 @@ First review
      - At ff, 70 C and 100% AM1 the cell's Voc falls to about 0.55 V, and with the deep n-wells tied to a supply (bottom plate about 4% of C) VLOAD reaches only 1.08 to 1.13 V.
      - high
      - Deep n-wells biased through a high impedance so that the bottom plate is about 1% of C, C >= 4 nF at ss, 0 C, 0.4 V, switches <= 30 Ohm.
-     - load_voltage and efficiency rows at ff_hot. The well junctions are not yet in the schematic (pending power_stage_wells), so the bottom-plate loss is not simulated yet.
+     - load_voltage and efficiency rows at ff_hot, on the extracted power stage, whose deep n-well junctions to the substrate come from the extraction, with the p-well junctions estimated in the level above.
    * - 2
      - The 3% replica has 5.7 to 6.5 kOhm of output resistance, so 12 pF of gate drive at 2 MHz plus static loads pull VLOC to 0.95 to 1.0 V at 70 C.
      - high
@@ -132,7 +132,7 @@ The first cut was read block by block and its decks were rerun on copies with th
      - The replica's phase generator stopped in its middle phase after the hand-over, with VLOC at 0.82 V for good.
      - high
      - No hand-over. The start-up ring clocks the replica for good, on a rail that moves from PV to VLOC.
-     - cold_start and cold_start_resets at every corner, the coldramp testbench (light ramped in over 300 us), and the coldstart deck at 5, 10 and 20 ns time steps (`make timesteps`, runs/timesteps.md, not run yet and listed under timesteps in signoff/pending).
+     - cold_start and cold_start_resets at every corner, the coldramp testbench (light ramped in over 300 us), and the coldstart deck at 5, 10 and 20 ns time steps (`make timesteps`, runs/timesteps.md: VLOC above 1.0 V after 27.2 to 35.2 us, rst_n released once and never falling, in all nine runs on the schematic).
    * - 15
      - The replica's drive rail, its clamp and the start-up drivers drew 2.9 uA from VLOC outside the VCTL meter.
      - low

@@ -252,3 +252,6 @@ A strong decision outvoted the next weak one
 
 Mismatch samples stayed at the fast end
    With 32-cycle steps and the equalised preamplifiers, the tracking run without mismatch ended at 99.91% of the sweep's best with no wrong decision, but mismatch samples 1 to 4 ended at 91.5, 89.8, 91.4 and 100.0%, three of them with VCTRL still between 0.80 and 0.87 V (samples 5 and 6 were stopped unfinished). At VCTRL 0.85 V the clock runs near 5 MHz, so a step lasts 6.4 us, and a fine step moves VLOAD by only 1 to 2 mV by the strobe, of which the comparator sees about a third. A sample's offset of a few millivolts referred to VLOAD then sets every decision, and with the chopped inputs the climber turns at every other step and stays where it is (sample 2: 19 wrong decisions). The step at the top of the high range is still too short for the front end, and tracking_mismatch stays listed in signoff/pending.
+
+Load starved at 20% AM1
+   In the lowlight testbench (the whole IP on the extracted stage, the light stepped from 100% to 20% AM1 at 300 us and held for 400 us) VLOC stayed near 1.01 V and rst_n never fell, but the stage skipped most cycles and the load got almost nothing. With the high range the stage skipped 75% (tt), 76% (ss_cold) and 94% (ff_hot) of the main cycles and VLOAD fell to 0.100, 0.059 and 0.045 V. With the low-light range, which the testbench now selects, it skipped 70, 71 and 90% and VLOAD was 0.128, 0.079 and 0.066 V, and 3 of 8 judged decisions at tt and 1 of 7 at ff_hot were wrong. Whenever the stage runs it pulls PV to about 0.37 V, where three times PV is 1.1 V, so the replica's output falls under the vloc_low level once it carries the control's 40 to 70 uW, and the stage is held off until PV recovers. The replica, not the main stage's clock, sets this limit. It is not fixed, and low_light_skipping in signoff/pending lists it.

@@ -299,11 +299,6 @@ def lowlight_figures(table, tdim):
     return figures
 
 
-def lowlight_from_folder(folder):
-    timing = log_parameters(Path(folder) / "run.log", ["tdim"])
-    return lowlight_figures(read_table(Path(folder) / TABLE), **timing)
-
-
 def log_parameters(path, names):
     """Bench parameters that a deck echoes as name = value."""
     path = Path(path)
@@ -481,6 +476,19 @@ def system_command(minutes, options="", step_limit=""):
     return figures
 
 
+def lowlight_command(minutes):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    sun = os.environ.get("SIGNOFF_SUN", "1.0")
+    spiceinit(folder)
+    deck = bench_deck(ROOT / "benches" / "lowlight.spice", {"sun": sun})
+    cpu = run_deck(deck, folder, "lowlight", minutes)
+    table = read_table(folder / TABLE)
+    timing = log_parameters(folder / "lowlight.log", ["tdim"])
+    figures = lowlight_figures(table, **timing)
+    figures["cpu_s_per_us"] = cpu / (1e6 * column(table, "time")[-1])
+    return figures
+
+
 def tracking_from_folder(folder):
     timing = log_parameters(Path(folder) / "run.log", ["tsweep", "tpoint", "trelease"])
     return tracking_figures(read_table(Path(folder) / TABLE), **timing)
@@ -490,13 +498,12 @@ MEASURES = {
     "system": lambda folder: system_figures(read_table(Path(folder) / TABLE)),
     "coldstart": lambda folder: coldstart_figures(read_table(Path(folder) / TABLE)),
     "tracking": tracking_from_folder,
-    "lowlight": lowlight_from_folder,
 }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["system-run", *MEASURES])
+    parser.add_argument("bench", choices=["system-run", "lowlight-run", *MEASURES])
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--minutes", type=float, default=25)
     parser.add_argument("--options", default="", help="simulator options added to the whole-IP deck")
@@ -505,6 +512,8 @@ def main(argv=None):
     try:
         if args.bench == "system-run":
             figures = system_command(args.minutes, args.options, args.step_limit)
+        elif args.bench == "lowlight-run":
+            figures = lowlight_command(args.minutes)
         else:
             figures = MEASURES[args.bench](args.folder or os.environ.get("SIGNOFF_DIR", "."))
     except (MeasureError, subprocess.TimeoutExpired) as error:
