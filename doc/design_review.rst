@@ -29,7 +29,7 @@ First review
      - At 20% AM1 the power stage holds the cell at about 0.2 V, so no tripler keeps VLOC up, and gating the stage from the reset made a relaxation oscillator.
      - high
      - Cycle skipping on vloc_low, 64-cycle climber steps while skipping, averaging in the sampler, start-up from 0.38 V.
-     - tracking_low_light row on the model, not built yet. No transistor run at 20% AM1 has been recorded yet.
+     - tracking_low_light row on the model, not built yet. The lowlight record (runs/lowlight.txt, the light stepped from 100% to 20% AM1 on the extracted stage) shows VLOC held near 1.01 V with no reset, but the stage skips 70 to 90% of its cycles and VLOAD stays under 0.13 V, so the fix keeps the supply and not the load (low_light_skipping in signoff/pending).
    * - 4
      - At release the empty flying capacitors pull PV to about 0.15 V and a two-way replica drags VLOC through the reset threshold.
      - medium
