@@ -11,13 +11,13 @@ xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 rbiassupply supply bias_supply 10
 xbias bias_supply 0 vbn vbp vref bias
 
-* inputs: the held and live sides as the sampler presents them, 6 pf and 30 pf behind 10 kohm
+* inputs: the held and live sides as the sampler presents them, 12 pf and 30 pf behind 10 kohm
 vdiff difference 0 pwl(0 {-span} {tstart} {-span} {tstart+tramp} {span} {tstart+2*tramp} {-span})
 bplus plus_drive 0 v={vcm+v(difference)/2}
 bminus minus_drive 0 v={vcm-v(difference)/2}
 rplus plus_drive inp 10k
 rminus minus_drive inn 10k
-xcplus inp 0 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xcplus inp 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 xcminus1 inn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcminus2 inn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcminus3 inn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70

@@ -11,7 +11,7 @@ xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 rbiassupply supply bias_supply 10
 xbias bias_supply 0 vbn vbp vref bias
 
-* inputs: the held and live sides as the sampler presents them, 6 pf and 30 pf behind 100 kohm
+* inputs: the held and live sides as the sampler presents them, 12 pf and 30 pf behind 100 kohm
 * the difference is +, -, +, - for 32 cycles each and is strobed at cycle 30; the preamplifiers
 * are equalised in the first cycle of each step, as the controller's sample pulse does
 vdiff difference 0 pwl(0 0 {t0} 0 {t0+2n} {step} {t0+32*tc} {step} {t0+32*tc+2n} {-step}
@@ -20,7 +20,7 @@ bplus plus_drive 0 v={vcm+v(difference)/2}
 bminus minus_drive 0 v={vcm-v(difference)/2}
 rplus plus_drive inp 100k
 rminus minus_drive inn 100k
-xcplus inp 0 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xcplus inp 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 xcminus1 inn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcminus2 inn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcminus3 inn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70

@@ -14,8 +14,9 @@ xrfilter_n vbn bias_n vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xcfilter_n bias_n vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * one-shot
-* an up or dn pulse lasts one clock (0.38 to 4.4 us), so the currents are gated for a fixed
-* 280 ns from the rising edge; fix holds the one-shot fired, which keeps the pump off
+* an up or dn pulse lasts two clocks, 0.28 us or more up to the fastest clock of 7.1 mhz, so
+* the currents are gated for a fixed 280 ns from the rising edge. fix holds the one-shot
+* fired, which keeps the pump off.
 xmnrp1 pump_1 up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xmnrp2 pump_2 dn pump_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xmnrp3 pump_b fix pump_2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15

@@ -4,8 +4,8 @@
 .subckt comparator vdd vss vbn inp inn strobe eq out
 
 * bias
-* the input pair's tail follows its current, and held follows the tail through 9 pf of gate
-* against 6 pf of its own, so nothing but the bias may touch the first stage's tail line
+* the input pair's tail follows its current, and held follows the tail through the pair's gate
+* against 12 pf of its own, so nothing but the bias may touch the first stage's tail line
 xmbn pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8
 xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 xcbias pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -111,7 +111,7 @@ The first cut was read block by block and its decks were rerun on copies with th
    * - 10
      - At reltol 1e-3 the latch resolves nothing below about 3 mV at its input, and the default gmin drooped the hold node by 5 mV per 284 us, so the climber's moves were set by the simulator.
      - high
-     - The front end is sized to resolve a 0.4 mV change of VLOAD at the whole-IP settings. A climber step lasts 32 cycles and the preamplifiers are equalised while the hold samples, so VLOAD, the live filter and the preamplifiers settle before each strobe, and the capture register holds its state on keepers against 0.2 pF. The whole-IP testbenches log each decision against the sign of the live-minus-held difference.
+     - The front end is sized to resolve a 0.4 mV change of VLOAD at the whole-IP settings. A climber step lasts 32 cycles, 64 when it ends with the top detector set, and the preamplifiers are equalised while the hold samples, so VLOAD, the live filter and the preamplifiers settle before each strobe, and the capture register holds its state on keepers against 0.2 pF. The whole-IP testbenches log each decision against the sign of the live-minus-held difference.
      - decisions (system.wrong_decisions = 0) at every corner, tracking_decisions, the frontend testbench at both settings, and capture_register (latch testbench at four step limits and two tolerances, tt and ff_hot).
    * - 11
      - The system run ended 133 us after release and centred the band on its own last 20 us, so a load voltage still climbing read as settled.

@@ -136,6 +136,9 @@ Auto-zeroed first stage and alternating hold capacitors
 Sampler with a live dummy, a 12 pF hold and a filtered attenuator
    The third attempt at the 0.4 mV decision changed the sampler alone. Live had no dummy switch, so the sampling switch's charge pulled it down by about 20 uV as the sample ended, and a dummy was added on live. Held couples to the input pair's tail through the pair's gate-to-well capacitance (about 26 pF, estimated from the waveforms), and with 6 pF it moved by a third to a half of live's motion after a step, so the hold became 12 pF. Held is a snapshot at one phase of the ripple while the comparator, whose latency from an input reversal to its decision node is about 3.5 us, follows live's mean, so a 6 pF capacitor was placed at the midpoint of the attenuator's top resistor, which cut live's ripple five- to eightfold. The frontend testbench then decided the step correctly in all 12 runs, hold_error was met at every corner and the offset stayed at 3.50 mV. It was not kept. In the whole-IP system run at tt the slower live path and the comparator's latency let each step's settling leak into the next comparison at the 5 us steps above VCTRL 0.55 V: 19 of 72 judged decisions were wrong, in a repeating pattern of one wrong decision after two reversals, the climber wandered between VCTRL 0.41 and 0.74 V, and VLOAD never settled (ff_hot 44 of 97 wrong, ss_cold 11 of 67). The comparator's latency, not the sampler, is the limit, and a faster comparator inside the 2 uW power and 4 mV offset limits, or a climber step that lasts long enough for VLOAD to settle at the fast end, is still needed.
 
+Faster live path raised the hold error
+   With the hold at 12 pF, the live path was made faster for the steps at the top of the high range. The attenuator was cut to a third (150 and 50 kOhm, 6.1 uA from VLOAD), the tap capacitor tripled to 30 pF and the second section's resistor shortened to 35 kOhm, which moves the live path's dominant pole from about 5.8 us to 2.9 us and passes 1.6 times the ripple at 1.8 MHz. The frontend testbench still decided the 0.4 mV step correctly in all 12 runs, but hold_error rose to 0.103 mV at ff_hot at the tight settings (0.074 mV with the old live path), with both the injection and the droop larger, and a half attenuator (225 and 75 kOhm, a 20 pF tap, 35 kOhm) gave 0.104 mV at ss_cold. The live path was left as it was, and the tracking testbench was not run with it.
+
 Local supply and start-up
 -------------------------
 
@@ -249,3 +252,9 @@ A strong decision outvoted the next weak one
 
 Mismatch samples stayed at the fast end
    With 32-cycle steps and the equalised preamplifiers, the tracking run without mismatch ended at 99.91% of the sweep's best with no wrong decision, but mismatch samples 1 to 4 ended at 91.5, 89.8, 91.4 and 100.0%, three of them with VCTRL still between 0.80 and 0.87 V (samples 5 and 6 were stopped unfinished). At VCTRL 0.85 V the clock runs near 5 MHz, so a step lasts 6.4 us, and a fine step moves VLOAD by only 1 to 2 mV by the strobe, of which the comparator sees about a third. A sample's offset of a few millivolts referred to VLOAD then sets every decision, and with the chopped inputs the climber turns at every other step and stays where it is (sample 2: 19 wrong decisions). The step at the top of the high range is still too short for the front end, and tracking_mismatch stays listed in signoff/pending.
+
+Pump pulses cut short at the fast end
+   The up and dn pulses lasted one clock, while the pump gates its currents for 280 ns, so above 3.6 MHz the pulse ended first. In the tracking run without mismatch a fine step at VCTRL 0.83 to 0.85 V (4.9 to 5.0 MHz) was 18 to 21 mV against 25 mV lower in the range, and it moved the clock by only 1.8% (4.87 MHz at 0.830 V, 4.96 MHz at 0.848 V), against the plan's 5%. The generator's own gain falls towards the top of the range: a full 25 mV step moves the clock by 3 to 4% above VCTRL 0.75 V and by about 20% near 0.46 V. The held node also followed about 45% of live's motion through the input pair's gate capacitance (live up 7.7 mV and held up 3.5 mV, referred to VLOAD, 7.5 us into a step at 0.75 V). Up and dn now last two cycles, and the hold is 12 pF, with which held follows 29% of live. In the tracking run without mismatch the fine step at the top became 24 to 25 mV (3.3% of the clock), the compared difference in a run of steps in one direction grew from about 4 mV to 7 to 8 mV, and the run ended at 100.04% with no wrong decision. Mismatch sample 2 ended at 99.67% (91.0% before), but sample 1 still ended at 90.96%, and sample 3 was stopped unfinished. The frontend testbench gave hold_error 0.096 mV at ss_cold, 0.059 mV at tt and 0.074 mV at ff_hot, and the system run at ss_cold settled in 295.5 us with no wrong decision of 11 judged.
+
+Mismatch sample held under the top detector
+   In mismatch sample 1 of the run above, the climber reversed at 62 of its 65 steps, between VCTRL 0.806 and 0.847 V. Every up step ended with top set and was turned downward, and each of the 27 down steps that followed read falling, although VLOAD rose by 3.5 mV on average between strobes. When the hold was taken, live was still moving from the up step, so the compared difference was only 0.35 mV on average (-0.67 to +1.20 mV, referred to VLOAD). With a reversal at every step the down steps always fell in the same chop state, so the chopping could not cancel the sample's offset. A step that ends with top set now lasts 64 cycles, which costs one term in the strobe's condition (the controller stays at 60 cells), and the step after the forced reversal then starts once live has nearly settled. In the tracking run at tt with three samples the run without mismatch then ended at 100.03% and samples 1 and 2 at 100.05 and 99.67%, with no wrong decision in the run without mismatch and one of 26 judged in sample 2. Sample 3 still ended at 91.53% with VCTRL at 0.858 V and 19 of 20 judged decisions wrong. Its top detector was set from 0.83 V, so every step lasted 64 cycles, but its fine step was only 16 to 18 mV, and with VLOAD rising by about 4 mV between strobes the compared difference of the down steps was 0.7 to 2.2 mV, which the sample's offset outweighed in the same chop state at every other step. In sample 1 top stayed set down to VCTRL 0.747 V, about 70 mV lower than without mismatch, so that sample made its first six steps at 64 cycles. The system run at ss_cold, in which no step ended with top set, settled in 295.5 us with no wrong decision of 11 judged, as before, and the comparator's offset over the mismatch run at tt is 3.58 mV (3 sigma). Samples 4 to 6 have not been run on this design, so tracking_mismatch stays listed in signoff/pending.

@@ -38,6 +38,9 @@ module mppt_ctrl (
   // a step lasts 32 cycles, 64 when a cycle of it is skipped: from the pump to the strobe VLOAD,
   // the sampler's live filter and the comparator's preamplifiers settle in turn, about 12 us at
   // the top of the high range
+  // A step that ends with top set also lasts 64 cycles. Its decision is forced downward, and
+  // the next comparison, right after that reversal, would otherwise start while live still
+  // moves from this step, near 5 MHz where 32 cycles are 6.4 us.
   logic [5:0] cycle;
   logic       skipped;
   logic       pump;
@@ -78,11 +81,12 @@ module mppt_ctrl (
       cycle   <= strobe ? 6'd1 : cycle + 6'd1;
       skipped <= !strobe && (skipped || !skip_n);
       sample  <= strobe || (sample && skipped && !cycle[5]);
-      pump    <= sample && !skipped && !fix;
-      strobe  <= cycle[4:0] == 5'd31 && (cycle[5] || end_short);
+      pump    <= !skipped && !fix && (cycle == 6'd1 || cycle == 6'd2);
+      strobe  <= cycle[4:0] == 5'd31 && (cycle[5] || end_short && !top);
     end
 
-  // up and dn only change one edge after the direction does
+  // up and dn last two cycles, so the pump's 280 ns one-shot runs in full at the top of the
+  // high range, where a cycle is 140 to 200 ns. They only change one edge after the direction does.
   assign up = pump && upward;
   assign dn = pump && !upward;
 
