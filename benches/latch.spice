@@ -23,7 +23,7 @@ bplus plus_drive 0 v={vcm+v(difference)/2}
 bminus minus_drive 0 v={vcm-v(difference)/2}
 rplus plus_drive inp 100k
 rminus minus_drive inn 100k
-xcplus inp 0 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xcplus inp 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 xcminus1 inn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcminus2 inn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcminus3 inn 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
