@@ -78,6 +78,9 @@ module tb_mppt_ctrl;
   endfunction
 
   logic   last_cycle;
+  logic   pumping;
+  logic   fix_at_pump;
+  logic   skip_at_sample;
   logic   rising;
   logic   turn;
 
@@ -99,17 +102,26 @@ module tb_mppt_ctrl;
     end else begin
       check(skip_n === !vloc_low_seen, "skip_n does not follow vloc_low of the previous edge");
       check(sample === (step_cycle == 0 || (first_step && step_cycle <= 31)), "sample wrong");
-      check(up === (step_cycle == 1 && !first_step && !fix_at_sample && exp_up), "up wrong");
-      check(dn === (step_cycle == 1 && !first_step && !fix_at_sample && !exp_up), "dn wrong");
+      // the pump runs for the two cycles after the sample, the second one only if the sample
+      // cycle was not skipped
+      pumping = !first_step && (step_cycle == 1 && !fix_at_sample
+                                || step_cycle == 2 && !fix_at_pump && !skip_at_sample);
+      check(up === (pumping && exp_up), "up wrong");
+      check(dn === (pumping && !exp_up), "dn wrong");
       check(chop === exp_chop, "chop did not toggle once a step");
       check(coarse === (reversals < 2), "coarse does not follow the reversal count");
 
-      if (step_cycle == 0)
+      if (step_cycle == 0) begin
         fix_at_sample = fix;
+        skip_at_sample = !skip_n;
+      end
+      if (step_cycle == 1)
+        fix_at_pump = fix;
       if (step_cycle == 31 && skipped === 1'b0 && !skip_n)
         late_skips = late_skips + 1;
       skipped = skipped || !skip_n;
-      last_cycle = (step_cycle == 31 && !skipped) || step_cycle == 63;
+      // a step that would end with top set runs on to 64 cycles
+      last_cycle = (step_cycle == 31 && !skipped && !top) || step_cycle == 63;
       check(strobe === last_cycle, "strobe not in the last cycle of the step");
 
       if (last_cycle) begin
