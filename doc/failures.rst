@@ -242,7 +242,7 @@ Capture register flipped with the step limit
    The capture register was a master-slave pair of minimum cross-coupled inverters with a few femtofarads on each storage node, so at chgtol 1e-13 a flip inside one time point passed the truncation test. The latch testbench (the comparator alone, 50 mV supply steps at 1.5 MHz with 1 ns edges, 20 mV ground bounce and one strobe every 32 clocks) showed it in schematic runs, but in the slave rather than the master. With the strobe low the slave flipped in the same time point in which the master's output switched, in 0 to 2 of 16 strobe periods at tt and 0 to 3 at ff_hot, depending on the step limit (2.5 to 20 ns) and reltol (2e-3 or 1e-4). Each storage node is now moved only by a clocked stack and holds 0.2 pF against keepers of at most 2.2 uA, so one 20 ns step can move it by about 0.2 V, and the same runs showed no flip and no wrong capture at tt (1.2 and 1.4 V) and ff_hot. At ss_cold the testbench stalls with either register while the ground bounces, and without the bounce the old register flipped in 3 of the 8 settings and the new one in neither of the two settings that finished (2.5 and 5 ns at reltol 2e-3).
 
 Settling at tt followed the simulator's tolerances
-   In the ci run of the system testbench at trtol 14 the load voltage at tt last left its 1% band 457.6 us after release, against 37.7 us at trtol 7, with no wrong decision of 24 judged. Near the flat maximum most differences fall under the 1 mV that is judged, so the climber's path follows small numerical changes, and one excursion late in the run decides the row. At ff_hot the same change gave 37.9 us where trtol 7 had never settled. The whole-IP runs keep trtol 14 for run time, and settle_time stays listed in signoff/pending.
+   In the ci run of the system testbench at trtol 14 the load voltage at tt last left its 1% band 457.6 us after release, against 37.7 us at trtol 7, with no wrong decision of 24 judged. Near the flat maximum most differences fall under the 1 mV that is judged, so the climber's path follows small numerical changes, and one excursion late in the run decides the row. At ff_hot the same change gave 37.9 us where trtol 7 had never settled. The whole-IP runs keep trtol 14 for run time, and settle_time stayed listed in signoff/pending until the longer steps below.
 
 Climber steps shorter than the front end's settling
    With 16-cycle steps a step lasted 6 to 10 us in the upper high range and 6.4 us at VCTRL 0.85 V, where the clock runs near 5 MHz. VLOAD, the sampler's two-section live filter and the comparator's preamplifiers (about 3.5 us from an input reversal to the decision node) had not settled from one step when the next was strobed. In the ci run of 39cd6b0, 8 of 54 judged decisions at ss_cold, 1 of 7 at ff_hot and 13 in the tracking climb were wrong, and VLOAD left its 1% band 457.6 us (tt) and 422.7 us (ss_cold) after release. A step is now 32 cycles, 64 when a cycle of it is skipped. With that change alone the system runs settled in 39.3, 163.0 and 67.9 us (tt, ss_cold, ff_hot) with 0, 1 and 1 wrong decisions, and the tracking climb made 1 wrong decision of 24.
@@ -254,13 +254,13 @@ A strong decision outvoted the next weak one
    The comparator's inputs are swapped every step, so two steps in the same direction need opposite comparator outputs. In the tracking climb at 6.4 us steps, the first decision after release came out rising with live 3 mV below held, because the preamplifiers still held the previous step's larger difference of the other sign. The preamplifiers' outputs are now shorted while the hold samples (eq = sample), so every comparison starts from balance. With both changes the system runs settled in 165.9, 293.0 and 38.0 us with no wrong decision at any corner, the tracking climb made none of 24, and the frontend testbench decided the 0.4 mV step correctly in all 12 runs.
 
 Mismatch samples stayed at the fast end
-   With 32-cycle steps and the equalised preamplifiers, the tracking run without mismatch ended at 99.91% of the sweep's best with no wrong decision, but mismatch samples 1 to 4 ended at 91.5, 89.8, 91.4 and 100.0%, three of them with VCTRL still between 0.80 and 0.87 V (samples 5 and 6 were stopped unfinished). At VCTRL 0.85 V the clock runs near 5 MHz, so a step lasts 6.4 us, and a fine step moves VLOAD by only 1 to 2 mV by the strobe, of which the comparator sees about a third. A sample's offset of a few millivolts referred to VLOAD then sets every decision, and with the chopped inputs the climber turns at every other step and stays where it is (sample 2: 19 wrong decisions). The step at the top of the high range is still too short for the front end, and tracking_mismatch stays listed in signoff/pending.
+   With 32-cycle steps and the equalised preamplifiers, the tracking run without mismatch ended at 99.91% of the sweep's best with no wrong decision, but mismatch samples 1 to 4 ended at 91.5, 89.8, 91.4 and 100.0%, three of them with VCTRL still between 0.80 and 0.87 V (samples 5 and 6 were stopped unfinished). At VCTRL 0.85 V the clock runs near 5 MHz, so a step lasts 6.4 us, and a fine step moves VLOAD by only 1 to 2 mV by the strobe, of which the comparator sees about a third. A sample's offset of a few millivolts referred to VLOAD then sets every decision, and with the chopped inputs the climber turns at every other step and stays where it is (sample 2: 19 wrong decisions). The step at the top of the high range is still too short for the front end, and tracking_mismatch stayed listed in signoff/pending.
 
 Pump pulses cut short at the fast end
    The up and dn pulses lasted one clock, while the pump gates its currents for 280 ns, so above 3.6 MHz the pulse ended first. In the tracking run without mismatch a fine step at VCTRL 0.83 to 0.85 V (4.9 to 5.0 MHz) was 18 to 21 mV against 25 mV lower in the range, and it moved the clock by only 1.8% (4.87 MHz at 0.830 V, 4.96 MHz at 0.848 V), against the plan's 5%. The generator's own gain falls towards the top of the range: a full 25 mV step moves the clock by 3 to 4% above VCTRL 0.75 V and by about 20% near 0.46 V. The held node also followed about 45% of live's motion through the input pair's gate capacitance (live up 7.7 mV and held up 3.5 mV, referred to VLOAD, 7.5 us into a step at 0.75 V). Up and dn now last two cycles, and the hold is 12 pF, with which held follows 29% of live. In the tracking run without mismatch the fine step at the top became 24 to 25 mV (3.3% of the clock), the compared difference in a run of steps in one direction grew from about 4 mV to 7 to 8 mV, and the run ended at 100.04% with no wrong decision. Mismatch sample 2 ended at 99.67% (91.0% before), but sample 1 still ended at 90.96%, and sample 3 was stopped unfinished. The frontend testbench gave hold_error 0.096 mV at ss_cold, 0.059 mV at tt and 0.074 mV at ff_hot, and the system run at ss_cold settled in 295.5 us with no wrong decision of 11 judged.
 
 Mismatch sample held under the top detector
-   In mismatch sample 1 of the run above, the climber reversed at 62 of its 65 steps, between VCTRL 0.806 and 0.847 V. Every up step ended with top set and was turned downward, and each of the 27 down steps that followed read falling, although VLOAD rose by 3.5 mV on average between strobes. When the hold was taken, live was still moving from the up step, so the compared difference was only 0.35 mV on average (-0.67 to +1.20 mV, referred to VLOAD). With a reversal at every step the down steps always fell in the same chop state, so the chopping could not cancel the sample's offset. A step that ends with top set now lasts 64 cycles, which costs one term in the strobe's condition (the controller stays at 60 cells), and the step after the forced reversal then starts once live has nearly settled. In the tracking run at tt with three samples the run without mismatch then ended at 100.03% and samples 1 and 2 at 100.05 and 99.67%, with no wrong decision in the run without mismatch and one of 26 judged in sample 2. Sample 3 still ended at 91.53% with VCTRL at 0.858 V and 19 of 20 judged decisions wrong. Its top detector was set from 0.83 V, so every step lasted 64 cycles, but its fine step was only 16 to 18 mV, and with VLOAD rising by about 4 mV between strobes the compared difference of the down steps was 0.7 to 2.2 mV, which the sample's offset outweighed in the same chop state at every other step. In sample 1 top stayed set down to VCTRL 0.747 V, about 70 mV lower than without mismatch, so that sample made its first six steps at 64 cycles. The system run at ss_cold, in which no step ended with top set, settled in 295.5 us with no wrong decision of 11 judged, as before, and the comparator's offset over the mismatch run at tt is 3.58 mV (3 sigma). Samples 4 to 6 have not been run on this design, so tracking_mismatch stays listed in signoff/pending.
+   In mismatch sample 1 of the run above, the climber reversed at 62 of its 65 steps, between VCTRL 0.806 and 0.847 V. Every up step ended with top set and was turned downward, and each of the 27 down steps that followed read falling, although VLOAD rose by 3.5 mV on average between strobes. When the hold was taken, live was still moving from the up step, so the compared difference was only 0.35 mV on average (-0.67 to +1.20 mV, referred to VLOAD). With a reversal at every step the down steps always fell in the same chop state, so the chopping could not cancel the sample's offset. A step that ends with top set now lasts 64 cycles, which costs one term in the strobe's condition (the controller stays at 60 cells), and the step after the forced reversal then starts once live has nearly settled. In the tracking run at tt with three samples the run without mismatch then ended at 100.03% and samples 1 and 2 at 100.05 and 99.67%, with no wrong decision in the run without mismatch and one of 26 judged in sample 2. Sample 3 still ended at 91.53% with VCTRL at 0.858 V and 19 of 20 judged decisions wrong. Its top detector was set from 0.83 V, so every step lasted 64 cycles, but its fine step was only 16 to 18 mV, and with VLOAD rising by about 4 mV between strobes the compared difference of the down steps was 0.7 to 2.2 mV, which the sample's offset outweighed in the same chop state at every other step. In sample 1 top stayed set down to VCTRL 0.747 V, about 70 mV lower than without mismatch, so that sample made its first six steps at 64 cycles. The system run at ss_cold, in which no step ended with top set, settled in 295.5 us with no wrong decision of 11 judged, as before, and the comparator's offset over the mismatch run at tt is 3.58 mV (3 sigma). Samples 4 to 6 were not run on the schematic stage. In the ci run of 9776cd2, on the extracted stage, the six samples ended at 99.87, 99.02, 99.74, 99.79, 99.81 and 99.81%, with at most one wrong decision each, so tracking_mismatch is met there. The extracted core changes the device list ahead of the comparator, so these samples most likely draw other offsets than the schematic runs above.
 
 Load starved at 20% AM1
    In the lowlight testbench (the whole IP on the extracted stage, the light stepped from 100% to 20% AM1 at 300 us and held for 400 us) VLOC stayed near 1.01 V and rst_n never fell, but the stage skipped most cycles and the load got almost nothing. With the high range the stage skipped 75% (tt), 76% (ss_cold) and 94% (ff_hot) of the main cycles and VLOAD fell to 0.100, 0.059 and 0.045 V. With the low-light range, which the testbench now selects, it skipped 70, 71 and 90% and VLOAD was 0.128, 0.079 and 0.066 V, and 3 of 8 judged decisions at tt and 1 of 7 at ff_hot were wrong. Whenever the stage runs it pulls PV to about 0.37 V, where three times PV is 1.1 V, so the replica's output falls under the vloc_low level once it carries the control's 40 to 70 uW, and the stage is held off until PV recovers. The replica, not the main stage's clock, sets this limit. It is not fixed, and low_light_skipping in signoff/pending lists it.
