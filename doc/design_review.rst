@@ -39,7 +39,7 @@ First review
      - A 4 mV comparator offset outweighs the 0.4 to 4 mV change of a fine step near the maximum and walks the climber to one end.
      - high
      - Chopped comparison, fine step >= 5% in frequency, reversal at the ends of VCTRL.
-     - tracking_mismatch row (6 samples). The testbench with a deliberate offset source is not built yet.
+     - tracking_mismatch row (6 samples, met at 99.02 to 99.87% on the extracted stage). The testbench with a deliberate offset source is not built yet.
    * - 6
      - The phase generator can power up with no token or two, stopping the replica or closing series and parallel switches together.
      - medium
@@ -49,7 +49,7 @@ First review
      - The tracking run of 460 to 680 us takes 14 to 20 minutes at 1.8 s/us.
      - medium
      - Tracking settles from the sweep's last point, and the longest run is budgeted at 15 minutes.
-     - CPU time of each run in the README. The schematic runs at about 7.7 s/us, so this is still open (pending speed).
+     - cpu_s_per_us of the system runs in the README: 1.27 to 1.37 s/us on the extracted stage in the ci run of 9776cd2, against 1.8 s/us. That run's spec group took 62 minutes, so the ci budget is still open (speed in signoff/pending).
    * - 8
      - Block testbenches at ff_hot run at 1.5 V while VLOC at 70 C is about 1.1 V, so the clock span at ff, 70 C, 1.0 V was never run.
      - medium
@@ -142,7 +142,7 @@ The first cut was read block by block and its decks were rerun on copies with th
      - Whole-IP runs took 5.3 s of CPU per simulated microsecond, 890 of their 1,418 MOS devices in the controller.
      - high
      - The controller is co-simulated from its synthesised netlist (d_cosim on Icarus) behind kit buffers on VCTL, and its power is measured on its kit transistor cells at the settled supply and clock.
-     - cpu_s_per_us printed by the system testbench and listed in the README.
+     - cpu_s_per_us printed by the system testbench and listed in the README (1.27 to 1.37 s/us in the ci run of 9776cd2).
    * - 17
      - With the load at 1 MOhm VLOAD rose to about 2.05 V and VLOC to 1.79 V.
      - high

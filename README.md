@@ -20,42 +20,100 @@ alrtripler is a hard IP on SKY130 that lifts one 1 cm2 amorphous-silicon cell ne
 
 ## Results
 
-Every figure below is from the schematic, with the bench cell described under Bench cell. The power stage is drawn and extracted, but the whole-IP runs still use the schematic stage with its estimated well junctions. The system and tracking rows come from the run of .ci/run on a clean clone of commit 39cd6b0, whose whole-IP testbenches run at trtol 14 and whose tracking sweep climbs to the fast end; the other rows come from the run on commit 539e6a4, at trtol 7. Decks and logs are in build/signoff/alrtripler/spec/BENCH/CORNER/, and `signoff sim signoff/alrtripler.toml BENCH --corner CORNER` repeats one. Rows that are not met are listed in signoff/pending with their figures.
+The figures below come from the run of .ci/run on a clean clone of commit 9776cd2, with 8 testbench jobs on 8 cores, unless a paragraph names another run. Every whole-IP testbench (system, tracking, coldstart, coldramp, lightload) and the stage testbench simulate the power stage's core from its extraction (see the last paragraph of this section) and every other block from its schematic. The block testbenches simulate their block's schematic. The bench cell is described under Bench cell. Decks and logs are in build/signoff/alrtripler/spec/BENCH/CORNER/, and `signoff sim signoff/alrtripler.toml BENCH --corner CORNER` repeats one.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+The table is written by scripts/results_table.py from that run's build/signoff/alrtripler/spec/values.csv. Each cell holds the worst value at that corner over the conditions and samples that the row judges there. Rows that are not met or not run are listed in signoff/pending with their reasons. In that run every row that was measured is met, and the spec group failed only because tracking_mismatch, then still listed in signoff/pending, was met; the list has since been corrected.
+
+| Row (figure) | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| load_voltage (vload_v) | >= 1.10 V | 1.360 V | 1.414 V | 1.215 V | system, 100% AM1 |
-| efficiency (efficiency_pct) | >= 50% | 83.8% | 83.4% | 78.3% | system |
-| settle_time (settle_us) | <= 400 us | 457.6 us, not met | 422.7 us, not met | 38.0 us | system |
-| control_power (control_uw) | <= 120 uW | 45.5 uW | 37.2 uW | 83.5 uW | system |
-| charge_ratio (current_ratio) | >= 3.0 | 3.27 | 3.24 | 3.45 | system |
-| decisions (wrong_decisions) | 0 | 0 of 24 | 8 of 54, not met | 1 of 7, not met | system |
-| tracking (ratio_pct) | >= 97% | 99.95% | | | tracking, run of 39cd6b0 |
-| tracking_sweep_end (sweep_end_pct) | <= 94% | 90.6% | | | tracking, run of 39cd6b0 |
-| tracking_mismatch (ratio_pct) | >= 97%, 6 samples | 90.1 to 94.3% (samples 1 to 4), not met | | | tracking, run of 39cd6b0 |
-| cold_start (vloc_up_us) | <= 200 us | 27.2 us | 34.9 us | 33.0 us | coldstart, 50% AM1 |
-| cold_start_low_light (stretch) | <= 200 us | VLOC 0.57 V at most | 0.16 V | 0.28 V | coldstart, 20% AM1 |
-| cold_ramp_supply (vloc_end_v) | >= 1.0 V | 1.060 V | 1.057 V | 1.029 V | coldramp, 0 to 50% AM1 over 300 us |
-| light_load_rail (vload_max_v) | <= 1.95 V | 1.723 V | 1.766 V | 1.640 V | lightload, 1 MOhm |
-| light_load_supply (vloc_max_v) | <= 1.8 V | 1.682 V | 1.719 V | 1.540 V | lightload |
-| clock_low_min, clock_low_max | <= 225 kHz, >= 800 kHz | met | met | met | clockspan, VLOC 1.0 and 1.5 V (66 to 144 kHz, 1116 to 2502 kHz) |
-| clock_high_min, clock_high_max | <= 0.8 MHz, >= 2.6 MHz | met | met | met | clockspan (0.25 to 0.70 MHz, 2.78 to 7.11 MHz) |
-| bias_start (start_us) | <= 20 us | met | met | met | biasstart, 0 to 0.21 us |
-| comparator_offset (offset_mv) | <= 4 mV, 3 sigma | 3.50 mV | | | offset, 30 samples |
-| frontend_decision (cmp_correct) | 1 | 0, not met | 0, not met | 0, not met | frontend, 0.4 mV step, both settings and supplies |
-| hold_error (hold_error_mv) | <= 0.1 mV | met | 0.102 mV, not met | met | frontend, 284 us step |
-| frontend_top (top_v) | 0.80 to 0.90 V | met | met | met | frontend, 0.802 to 0.896 V |
-| reuse_gain (reuse_gain_pct) | >= 1 point | 5.9 points (81.6% against 75.7%) | 2.4 points | 7.7 points | stage, VCTRL 0.55 V |
+| function_tt (system.vload_v) | >= 1.1 V | 1.341 |  |  | extracted stage |
+| load_voltage (system.vload_v) | >= 1.1 V | 1.341 | 1.389 | 1.201 | extracted stage |
+| settle_time (system.settle_us) | <= 400 us | 59.79 | 245.6 | 40.81 | extracted stage |
+| efficiency (system.efficiency_pct) | >= 50 % | 80.86 | 80.25 | 76.03 | extracted stage |
+| efficiency_stretch (system.efficiency_pct) | >= 65 % (stretch) | 80.86 | 80.25 | 76.03 | extracted stage |
+| control_power (system.control_uw) | <= 120 uW | 47.91 |  |  | extracted stage |
+| tracking (tracking.ratio_pct) | >= 97 % | 99.45 |  |  | extracted stage |
+| tracking_mismatch (tracking.ratio_pct) | >= 97 % | 99.02 (worst of 6 samples) |  |  | extracted stage |
+| tracking_low_light (model.tracking20_pct) | >= 97 % |  |  |  | not run |
+| cold_start (coldstart.vloc_up_us) | <= 200 us | 27.24 | 34.93 | 33.25 | extracted stage |
+| cold_start_low_light (coldstart.vloc_up_us) | <= 200 us (stretch) |  |  |  | not run |
+| bias_start (biasstart.start_us) | <= 20 us | 0 (2 runs) | 0.2087 (2 runs) | 0 (2 runs) | schematic |
+| clock_low_min (clockspan.low_fmin_khz) | <= 225 kHz | 95.42 (2 runs) | 76.65 (2 runs) | 144.2 (2 runs) | schematic |
+| clock_low_max (clockspan.low_fmax_khz) | >= 800 kHz | 1592 (2 runs) | 1116 (2 runs) | 2305 (2 runs) | schematic |
+| clock_high_min (clockspan.high_fmin_mhz) | <= 0.8 MHz | 0.4627 (2 runs) | 0.324 (2 runs) | 0.701 (2 runs) | schematic |
+| clock_high_max (clockspan.high_fmax_mhz) | >= 2.6 MHz | 4.203 (2 runs) | 2.777 (2 runs) | 5.917 (2 runs) | schematic |
+| model_agreement (model.agreement_pct) | <= 5 % |  |  |  | not run |
+| logic_bench (logicbench.failures) | <= 0 |  |  |  | not run |
+| logic_reset (logicbench.unknown_outputs) | <= 0 |  |  |  | not run |
+| logic_setup_slack (logicflow.setup_slack_ns) | >= 0 ns |  |  |  | not run |
+| logic_hold_slack (logicflow.hold_slack_ns) | >= 0 ns |  |  |  | not run |
+| logic_route (logicflow.route_violations) | <= 0 |  |  |  | not run |
+| charge_ratio (system.current_ratio) | >= 3 | 3.364 | 3.325 | 3.534 | extracted stage |
+| decisions (system.wrong_decisions) | <= 0 | 0 | 0 | 0 | extracted stage |
+| tracking_sweep_end (tracking.sweep_end_pct) | <= 94 % | 82.08 |  |  | extracted stage |
+| tracking_decisions (tracking.wrong_decisions) | <= 0 | 0 |  |  | extracted stage |
+| cold_start_resets (coldstart.rst_falls) | <= 0 | 0 | 0 | 0 | extracted stage |
+| cold_ramp_supply (coldramp.vloc_end_v) | >= 1 V | 1.068 | 1.122 | 1.025 | extracted stage |
+| cold_ramp_releases (coldramp.rst_releases) | >= 1, <= 1 | 1 | 1 | 1 | extracted stage |
+| light_load_rail (lightload.vload_max_v) | <= 1.95 V | 1.751 | 1.798 | 1.592 | extracted stage |
+| light_load_supply (lightload.vloc_max_v) | <= 1.8 V | 1.686 | 1.721 | 1.49 | extracted stage |
+| stage_charge_ratio (stage.current_ratio) | >= 3 | 3.574 | 3.397 | 3.743 | extracted stage |
+| cold_ramp_resets (coldramp.rst_falls) | <= 0 | 0 | 0 | 0 | extracted stage |
+| reuse_gain (stage.reuse_gain_pct) | >= 1 % | 9.592 | 3.927 | 13.47 | extracted stage |
+| clock_gap_low (clockspan.low_gap_ns) | >= 5 ns | 9.21 (2 runs) | 13 (2 runs) | 7.23 (2 runs) | schematic |
+| clock_ph2a_low (clockspan.low_ph2a_ns) | >= 20 ns, <= 45 ns | 30.25 to 32.55 (2 runs) | 34.5 to 38.4 (2 runs) | 24.73 to 27.49 (2 runs) | schematic |
+| clock_ph2b_low (clockspan.low_ph2b_ns) | >= 20 ns, <= 45 ns | 28.51 to 29.77 (2 runs) | 30.28 to 32.1 (2 runs) | 23.25 to 25.62 (2 runs) | schematic |
+| clock_slips_low (clockspan.low_slips) | <= 0 | 0 (2 runs) | 0 (2 runs) | 0 (2 runs) | schematic |
+| clock_gap_high (clockspan.high_gap_ns) | >= 5 ns | 9.17 (2 runs) | 12.78 (2 runs) | 7.29 (2 runs) | schematic |
+| clock_ph2a_high (clockspan.high_ph2a_ns) | >= 20 ns, <= 45 ns | 30.38 to 33.71 (2 runs) | 34.39 to 38.32 (2 runs) | 24.88 to 28.63 (2 runs) | schematic |
+| clock_ph2b_high (clockspan.high_ph2b_ns) | >= 20 ns, <= 45 ns | 26.38 to 30.13 (2 runs) | 29.25 to 30.58 (2 runs) | 22.56 to 26.23 (2 runs) | schematic |
+| clock_slips_high (clockspan.high_slips) | <= 0 | 0 (2 runs) | 0 (2 runs) | 0 (2 runs) | schematic |
+| replica_start (replica.vloc_up_us) | <= 200 us | 32.97 (3 runs) | 46.24 (3 runs) | 36.93 (3 runs) | schematic |
+| replica_start_low_light (replica.vloc_up_us) | <= 200 us (stretch) |  |  |  | not run |
+| replica_ramp (replica.vloc_final_v) | >= 1 V | 1.632 | 1.675 | 1.378 | schematic |
+| replica_resets (replica.rst_falls) | <= 0 | 0 (4 runs) | 0 (4 runs) | 0 (4 runs) | schematic |
+| replica_budget (replica.vloc_final_v) | >= 1.1 V | 1.653 | 1.679 | 1.501 | schematic |
+| replica_vloc_max (replica.vloc_max_v) | <= 1.8 V | 1.685 (4 runs) | 1.719 (4 runs) | 1.592 (4 runs) | schematic |
+| replica_stack_max (replica.vstack_max_v) | <= 1.95 V | 1.775 (2 runs) | 1.793 (2 runs) | 1.682 (2 runs) | schematic |
+| replica_clock_min (replicaclock.clock_mhz) | >= 1.5 MHz | 2.264 (2 runs) | 1.742 (2 runs) | 2.509 (2 runs) | schematic |
+| replica_clock_max (replicaclock.clock_mhz) | <= 3 MHz | 2.284 (2 runs) | 2.083 (2 runs) | 2.625 (2 runs) | schematic |
+| replica_gap_ab (replicaclock.gap_ab_ns) | >= 5 ns | 83.18 (2 runs) | 92.48 (2 runs) | 66.86 (2 runs) | schematic |
+| replica_gap_ba (replicaclock.gap_ba_ns) | >= 5 ns | 56.94 (2 runs) | 60.27 (2 runs) | 57.47 (2 runs) | schematic |
+| supervisor_init (supervisor.init_on_v) | >= 0.5 V, <= 0.7 V | 0.5984 | 0.6642 | 0.5224 | schematic |
+| supervisor_reset_rise (supervisor.rst_rise_v) | >= 0.95 V, <= 1 V | 0.9741 | 0.9799 | 0.9779 | schematic |
+| supervisor_reset_fall (supervisor.rst_fall_v) | >= 0.8 V, <= 0.9 V | 0.8505 | 0.8433 | 0.8563 | schematic |
+| supervisor_low_release (supervisor.low_fall_v) | >= 1 V, <= 1.05 V | 1.035 | 1.041 | 1.039 | schematic |
+| supervisor_low (supervisor.low_rise_v) | >= 1 V, <= 1.05 V | 1.01 | 1.011 | 1.015 | schematic |
+| frontend_top (frontend.top_v) | >= 0.8 V, <= 0.9 V | 0.8163 to 0.8709 (4 runs) | 0.8501 to 0.8961 (4 runs) | 0.8022 to 0.8594 (4 runs) | schematic |
+| frontend_bot (frontend.bot_v) | >= 0.2 V, <= 0.3 V | 0.2303 to 0.2415 (4 runs) | 0.2234 to 0.2418 (4 runs) | 0.2361 to 0.2435 (4 runs) | schematic |
+| pump_ratio_fine (frontend.ratio_fine) | >= 0.8, <= 1.25 | 0.9548 to 0.9752 (2 runs) | 0.8404 to 0.9436 (2 runs) | 0.989 to 1.004 (2 runs) | schematic |
+| pump_ratio_coarse (frontend.ratio_coarse) | >= 0.8, <= 1.25 | 0.9577 to 0.9614 (2 runs) | 0.8214 to 0.9155 (2 runs) | 1.02 to 1.043 (2 runs) | schematic |
+| preset_error (frontend.preset_error_mv) | <= 50 mV | 25.1 (2 runs) | 35.98 (2 runs) | 28.14 (2 runs) | schematic |
+| preset_time (frontend.preset_us) | <= 10 us | 2.038 (2 runs) | 3.022 (2 runs) | 1.47 (2 runs) | schematic |
+| pump_drift (frontend.drift_fine_steps) | <= 1 | 0.0008285 (2 runs) | 0.0007645 (2 runs) | 0.1243 (2 runs) | schematic |
+| hold_error (frontend.hold_error_mv) | <= 0.1 mV | 0.0592 (2 runs) | 0.0964 (2 runs) | 0.0736 (2 runs) | schematic |
+| frontend_decision (frontend.cmp_correct) | >= 1 | 1 (4 runs) | 1 (4 runs) | 1 (4 runs) | schematic |
+| comparator_resolution (resolution.resolution_correct) | >= 1 | 1 (4 runs) | 1 (4 runs) | 1 (4 runs) | schematic |
+| capture_register (latch.capture_errors) | <= 0 | 0 (8 runs) |  | 0 (8 runs) | schematic |
+| comparator_decision_time (resolution.decision_ns) | <= 100 ns | 4.701 | 33.4 | 1.991 | schematic |
+| comparator_power (resolution.comparator_uw) | <= 2 uW | 1.633 |  |  | schematic |
+| comparator_offset (offset.offset_mv) | <= 4 mV, 3sigma | -3.804 to 3.577 (mean and 3sigma of 30 samples) |  |  | schematic |
 
-In the system run at tt PV sits at 0.499 V and VLOC at 1.40 V, rst_n never falls, and the efficiency stays below its lossless bound VLOAD / (3 PV) of 90.8%. No judged decision is wrong at tt, but the climber dithers across the flat maximum and last leaves the 1% band 458 us after release. At ss_cold VLOAD is 1.41 V at 83.4%, and 8 of 54 judged decisions are wrong. At ff_hot VLOC sits at 1.20 V under 84 uW of control and dips to 0.79 V at the first cycles, and 1 of 7 decisions is wrong. The comparator decides on the live-minus-held difference of about 3.5 us before its strobe, which is the likely cause of the wrong decisions (doc/failures.rst). The whole-IP runs take 3.3 to 4.3 s of CPU per simulated microsecond on a fully loaded machine (cpu_s_per_us of the system run), against the 1.2 s/us that the plan allows.
+In the system run at tt PV sits at 0.497 V and VLOC at 1.39 V, the loop settles 59.8 us after rst_n's release at a clock of 1.09 MHz, rst_n never falls after its release, and no judged decision is wrong. The efficiency stays below its lossless bound VLOAD / (3 PV) at every corner (80.9% against 90.0% at tt, 80.2% against 88.1% at ss_cold, 76.0% against 89.0% at ff_hot), and the cell delivers 3.33 to 3.53 times the load current. At ff_hot VLOC sits at 1.19 V under 72 uW into VCTL and dips to 0.79 V at the first cycles, and 7.4 uW of gate drive comes from VLOAD. The whole-IP runs took 1.27 to 1.37 s of CPU per simulated microsecond (cpu_s_per_us of the system runs), against the plan's 1.8 s/us for runs on the extracted stage, and the spec group of signoff/alrtripler.toml took 62 minutes.
 
-The switches S1, S3 and S5 have their sources at PV, and their drivers run from the higher of VLOAD and VLOC. The stage testbench, which holds VLOC at 1.0 V, therefore delivers only 0.558 V at ss_cold (27.5%), while the whole IP, whose replica holds VLOC near 1.4 V, delivers 1.41 V there (doc/failures.rst, Stage held in a low state at ss_cold).
+The tracking run releases the climber at the sweep's fast end, at 82.1% of the sweep's best (1.343 V), and the climber walks VCTRL from 0.850 to 0.453 V in 26 steps with 6 reversals. The six fixed-seed mismatch samples end at 99.02 to 99.87%. On the schematic stage the same seeds, whose draws differ because the device list differs, left one sample of three at 91.5% with VCTRL under the top detector (doc/failures.rst), so the six samples do not bound the yield of that case.
+
+At 20% AM1 the IP does not start from 0 V (cold_start_low_light, a stretch row, reaches VLOC 0.566 V at tt, 0.163 V at ss_cold and 0.277 V at ff_hot). With the light stepped from 100% to 20% AM1 in the low-light range (runs/lowlight.txt, `make lowlight`), VLOC holds near 1.01 V without a reset, but the stage skips 70 to 90% of its cycles and VLOAD is 0.07 to 0.13 V, because the replica cannot hold VLOC above vloc_low while the stage holds PV near 0.37 V.
+
+Start-up has no dead state at the three largest time steps: the coldstart deck at 5, 10 and 20 ns at each corner (runs/timesteps.md, `make timesteps`, schematic stage, commit 3ef3283) raised VLOC above 1.0 V after 27.2 to 35.2 us with one release of rst_n and no fall. The climber's decisions do not follow the simulator's settings. The system run at reltol 1e-4 (runs/system-tt-reltol1e-4.txt, `make tight`, schematic stage, commit 3ef3283) gave VLOAD 1.3592 V and 83.74% against 1.3597 V and 83.66% at the ci settings on the same commit. The system run with a 5 ns step limit (runs/system-tt-step5n.txt, extracted stage, commit 1cac59c) gave 1.3386 V and 80.36% against 1.3391 V and 80.31% at the usual 10 ns, with the same 18 decisions.
+
+The switches S1, S3 and S5 have their sources at PV, and their drivers run from the higher of VLOAD and VLOC. The stage testbench, which holds VLOC at 1.0 V, therefore delivers only 0.523 V at ss_cold (24.2%), while the whole IP, whose replica holds VLOC near 1.39 V, delivers 1.39 V there (doc/failures.rst, Stage held in a low state at ss_cold).
 
 The power stage has two levels in cells/power_stage.spice. power_stage_core holds every kit device and is drawn, with the bottom plates and deep n-wells of the four flying capacitors brought out as ports. power_stage places it and adds, as an estimated parasitic, the junction from each flying capacitor's p-well to its deep n-well (244 pF from the kit's model at tt, of which Magic extracts 0.15 pF). The junction from each deep n-well to the substrate comes from the extraction (103 pF, Magic's fixed per-area value). scripts/draw_power_stage.py draws power_stage_core (doc/power_stage_layout.png, `make layout`), with the flying capacitors, Cin, Cout and the rail capacitor as arrays of 141 units and halves A and B as mirror images, in one row of 9.47 by 0.75 mm (7.08 mm2). Magic and KLayout find no DRC error, netgen matches the core's 131 kit devices and 19 ports against cells/power_stage.spice, and each array extracts within 0.9% of the schematic's capacitance (flying capacitor 4.294 nF drawn against 4.266 nF at tt, 0.4 V). The extraction that the testbenches simulate is Magic's, with capacitors under 1 fF left out, parallel units merged, resistor segments joined and the rail resistor given its schematic name, because the system testbench reads the gate-drive current in it. signoff/power_stage.toml checks the core alone, and signoff/alrtripler.toml lists the core as a leaf with its layout, so every whole-IP testbench runs on the extraction and includes the levels above (alrtripler and power_stage) itself.
 
 ## Bench cell
 
-benches/pv_cell.spice is a single-diode model generated by scripts/fit_pv_cell.py. It is fitted at 25 C and 100% AM1 to Isc 5.9 mA, Voc 652 mV and 1775 uW at 403 mV with n = 1.5, which gives Iph 6.471 mA, I0 2.18e-10 A, Rs 38.75 Ohm and Rsh 400.7 Ohm. Its temperature terms are fitted to assumed thin-film coefficients of -0.3%/K for Voc, +0.1%/K for Isc and -0.2%/K for maximum power. Iph scales with the instance parameter sun (1.0 is 100% AM1), and the light ramps in linearly over the instance parameter rise (seconds from time 0; 0 steps it in). These are assumptions of the testbench, not properties of a measured cell.
+benches/pv_cell.spice is a single-diode model generated by scripts/fit_pv_cell.py. It is fitted at 25 C and 100% AM1 to Isc 5.9 mA, Voc 652 mV and 1775 uW at 403 mV with n = 1.5, which gives Iph 6.471 mA, I0 2.18e-10 A, Rs 38.75 Ohm and Rsh 400.7 Ohm. Its temperature terms are fitted to assumed thin-film coefficients of -0.3%/K for Voc, +0.1%/K for Isc and -0.2%/K for maximum power. Iph scales with the instance parameter sun (1.0 is 100% AM1), and the light ramps in linearly over the instance parameter rise (seconds from time 0; 0 steps it in). With the parameters dim and dim_at the light moves to dim times sun over 1 us from dim_at seconds, which the lowlight testbench uses. These are assumptions of the testbench, not properties of a measured cell.
 
 ## Use
 
@@ -73,6 +131,7 @@ signoff is a tool that the project needs (it is installed on the machine, not in
 | `make layout` | draws the power stage's core (build/layout/power_stage_core.gds) and runs Magic and KLayout DRC, netgen LVS of each capacitor array and of the whole core, and Magic's capacitance extraction |
 | `make tight` | reruns the system deck of the last `make system` at reltol 1e-4, chgtol 1e-14 and vntol 1e-6 with no time limit, into runs/system-tt-reltol1e-4.txt |
 | `make steplimit` | reruns the system deck of the last `make system` with a 5 ns largest time step, into runs/system-tt-step5n.txt |
+| `make lowlight` | the whole IP with the light stepped from 100% to 20% AM1 in the low-light range at each corner, into runs/lowlight.txt |
 | `make timesteps` | the coldstart deck at 5, 10 and 20 ns largest time step at each corner, into runs/timesteps.md |
 | `make logic` | the controller's Icarus testbench (tests/cases/tb_mppt_ctrl.sv) on the RTL |
 
