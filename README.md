@@ -22,7 +22,7 @@ alrtripler is a hard IP on SKY130 that lifts one 1 cm2 amorphous-silicon cell ne
 
 The figures below come from the run of .ci/run on a clean clone of commit 9776cd2, with 8 testbench jobs on 8 cores, unless a paragraph names another run. Every whole-IP testbench (system, tracking, coldstart, coldramp, lightload) and the stage testbench simulate the power stage's core from its extraction (see the last paragraph of this section) and every other block from its schematic. The block testbenches simulate their block's schematic. The bench cell is described under Bench cell. Decks and logs are in build/signoff/alrtripler/spec/BENCH/CORNER/, and `signoff sim signoff/alrtripler.toml BENCH --corner CORNER` repeats one.
 
-The table is written by scripts/results_table.py from that run's build/signoff/alrtripler/spec/values.csv. Each cell holds the worst value at that corner over the conditions and samples that the row judges there. Rows that are not met or not run are listed in signoff/pending with their reasons. In that run every row that was measured is met, and the spec group failed only because tracking_mismatch, then still listed in signoff/pending, was met; the list has since been corrected.
+The table is written by scripts/results_table.py from that run's build/signoff/alrtripler/spec/values.csv. Each cell holds the worst value at that corner over the conditions and samples that the row judges there. Rows that are not met or not run are listed in signoff/pending with their reasons. In that run every row that was measured is met, the two planted faults were caught and signoff/power_stage.toml ended SIGNOFF PASS. signoff/alrtripler.toml ended SIGNOFF FAIL only because tracking_mismatch, then still listed in signoff/pending, was met, which signoff counts as a stale entry; the list has since been corrected, and no ci run has been made on the corrected list.
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -99,7 +99,7 @@ The table is written by scripts/results_table.py from that run's build/signoff/a
 | comparator_power (resolution.comparator_uw) | <= 2 uW | 1.633 |  |  | schematic |
 | comparator_offset (offset.offset_mv) | <= 4 mV, 3sigma | -3.804 to 3.577 (mean and 3sigma of 30 samples) |  |  | schematic |
 
-In the system run at tt PV sits at 0.497 V and VLOC at 1.39 V, the loop settles 59.8 us after rst_n's release at a clock of 1.09 MHz, rst_n never falls after its release, and no judged decision is wrong. The efficiency stays below its lossless bound VLOAD / (3 PV) at every corner (80.9% against 90.0% at tt, 80.2% against 88.1% at ss_cold, 76.0% against 89.0% at ff_hot), and the cell delivers 3.33 to 3.53 times the load current. At ff_hot VLOC sits at 1.19 V under 72 uW into VCTL and dips to 0.79 V at the first cycles, and 7.4 uW of gate drive comes from VLOAD. The whole-IP runs took 1.27 to 1.37 s of CPU per simulated microsecond (cpu_s_per_us of the system runs), against the plan's 1.8 s/us for runs on the extracted stage, and the spec group of signoff/alrtripler.toml took 62 minutes.
+In the system run at tt PV sits at 0.497 V and VLOC at 1.39 V, the loop settles 59.8 us after rst_n's release at a clock of 1.09 MHz, rst_n never falls after its release, and no judged decision is wrong. The efficiency stays below its lossless bound VLOAD / (3 PV) at every corner (80.9% against 90.0% at tt, 80.2% against 88.1% at ss_cold, 76.0% against 89.0% at ff_hot), and the cell delivers 3.33 to 3.53 times the load current. At ff_hot VLOC sits at 1.19 V under 72 uW into VCTL and dips to 0.79 V at the first cycles, and 7.4 uW of gate drive comes from VLOAD. The whole-IP runs took 1.27 to 1.37 s of CPU per simulated microsecond (cpu_s_per_us of the system runs), against the plan's 1.8 s/us for runs on the extracted stage, and the spec group of signoff/alrtripler.toml took 62 minutes of the 94 that .ci/run took in all, against the 60 minutes of the budget (speed in signoff/pending).
 
 The tracking run releases the climber at the sweep's fast end, at 82.1% of the sweep's best (1.343 V), and the climber walks VCTRL from 0.850 to 0.453 V in 26 steps with 6 reversals. The six fixed-seed mismatch samples end at 99.02 to 99.87%. On the schematic stage the same seeds, whose draws differ because the device list differs, left one sample of three at 91.5% with VCTRL under the top detector (doc/failures.rst), so the six samples do not bound the yield of that case.
 
