@@ -105,7 +105,7 @@ The tracking run releases the climber at the sweep's fast end, at 82.1% of the s
 
 At 20% AM1 the IP does not start from 0 V (cold_start_low_light, a stretch row, reaches VLOC 0.566 V at tt, 0.163 V at ss_cold and 0.277 V at ff_hot). With the light stepped from 100% to 20% AM1 in the low-light range (runs/lowlight.txt, `make lowlight`), VLOC holds near 1.01 V without a reset, but the stage skips 70 to 90% of its cycles and VLOAD is 0.07 to 0.13 V, because the replica cannot hold VLOC above vloc_low while the stage holds PV near 0.37 V.
 
-Start-up has no dead state at the three largest time steps: the coldstart deck at 5, 10 and 20 ns at each corner (runs/timesteps.md, `make timesteps`, schematic stage, commit 3ef3283) raised VLOC above 1.0 V after 27.2 to 35.2 us with one release of rst_n and no fall. The climber's decisions do not follow the simulator's settings. The system run at reltol 1e-4 (runs/system-tt-reltol1e-4.txt, `make tight`, schematic stage, commit 3ef3283) gave VLOAD 1.3592 V and 83.74% against 1.3597 V and 83.66% at the ci settings on the same commit. The system run with a 5 ns step limit (runs/system-tt-step5n.txt, extracted stage, commit 1cac59c) gave 1.3386 V and 80.36% against 1.3391 V and 80.31% at the usual 10 ns, with the same 18 decisions.
+Start-up has no dead state at the three largest time steps: the coldstart deck at 5, 10 and 20 ns at each corner (runs/timesteps.md, `make timesteps`, schematic stage, commit 3ef3283) raised VLOC above 1.0 V after 27.2 to 35.2 us with one release of rst_n and no fall. The climber's decisions do not follow the simulator's settings. The system run at reltol 1e-4, chgtol 1e-14 and vntol 1e-6 on the cells of the ci run (runs/system-tt-reltol1e-4.txt, make tight's command, extracted stage, 10.2 s of CPU per us) gave VLOAD 1.3406 V and 80.96% against 1.3406 V and 80.86% at the ci settings, settled in 61.2 against 59.8 us, and judged none of its 6 decisions wrong. The system run with a 5 ns step limit (runs/system-tt-step5n.txt, extracted stage, commit 1cac59c) gave 1.3386 V and 80.36% against 1.3391 V and 80.31% at the usual 10 ns, with the same 18 decisions.
 
 The switches S1, S3 and S5 have their sources at PV, and their drivers run from the higher of VLOAD and VLOC. The stage testbench, which holds VLOC at 1.0 V, therefore delivers only 0.523 V at ss_cold (24.2%), while the whole IP, whose replica holds VLOC near 1.39 V, delivers 1.39 V there (doc/failures.rst, Stage held in a low state at ss_cold).
 
