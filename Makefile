@@ -32,26 +32,26 @@ $(COSIM): $(CONTROLLER) scripts/cosim_ctrl.py
 system: controller $(STAGE)
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim $(CONFIG) system --corner tt
 
-# the main job again at reltol 1e-4 with no time limit, on the kit header and cells of the
-# last make system, recorded beside the ci settings' run
+# the system deck of the last make system again, on its kit header and cells, with a header line
+# naming the commit; $(1) is the run folder, $(2) the record, $(3) the minutes, $(4) the options
 TIGHT_FROM := build/signoff/alrtripler.sim.system/spec/system/tt_sun_1.0
-tight: controller $(STAGE)
+define rerun_system
 	test -f $(TIGHT_FROM)/header.spice || { echo "make system first" >&2; exit 1; }
-	mkdir -p build/tight runs
+	mkdir -p build/$(1) runs
 	SIGNOFF_HEADER=$(abspath $(TIGHT_FROM))/header.spice SIGNOFF_NETLIST=$(abspath $(TIGHT_FROM))/cells.spice \
-		SIGNOFF_DIR=$(abspath build/tight) SIGNOFF_SUN=1.0 $(PYTHON) scripts/wholeip.py system-run --minutes 600 \
-		--options "reltol=1e-4 chgtol=1e-14 vntol=1e-6" | tee runs/system-tt-reltol1e-4.txt
+		SIGNOFF_DIR=$(abspath build/$(1)) SIGNOFF_SUN=1.0 $(PYTHON) scripts/wholeip.py system-run --minutes $(3) \
+		$(4) > build/$(1)/figures.txt
+	{ echo "# make $(1) on commit $$(git rev-parse --short HEAD), on the cells of the last make system"; \
+		cat build/$(1)/figures.txt; } | tee runs/$(2)
+endef
 
-# the main job again with a 5 ns largest time step, on the same kit header and cells, to show that
-# no latch decision follows the step
+# the main job again at reltol 1e-4 with no time limit, recorded beside the ci settings' run
+tight: controller $(STAGE)
+	$(call rerun_system,tight,system-tt-reltol1e-4.txt,600,--options "reltol=1e-4 chgtol=1e-14 vntol=1e-6")
+
+# the main job again with a 5 ns largest time step, to show that no latch decision follows the step
 steplimit: controller $(STAGE)
-	test -f $(TIGHT_FROM)/header.spice || { echo "make system first" >&2; exit 1; }
-	mkdir -p build/steplimit runs
-	SIGNOFF_HEADER=$(abspath $(TIGHT_FROM))/header.spice SIGNOFF_NETLIST=$(abspath $(TIGHT_FROM))/cells.spice \
-		SIGNOFF_DIR=$(abspath build/steplimit) SIGNOFF_SUN=1.0 $(PYTHON) scripts/wholeip.py system-run --minutes 240 \
-		--step-limit 5n > build/steplimit/figures.txt
-	{ echo "# make steplimit on commit $$(git rev-parse --short HEAD), on the cells of the last make system"; \
-		cat build/steplimit/figures.txt; } | tee runs/system-tt-step5n.txt
+	$(call rerun_system,steplimit,system-tt-step5n.txt,240,--step-limit 5n)
 
 # the whole IP with the light stepped from 100% to 20% AM1 at each corner, recorded under runs/
 lowlight: controller $(STAGE)

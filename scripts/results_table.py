@@ -43,7 +43,7 @@ def limit_text(row):
 
 def worst(row, values):
     if "max" in row and "min" not in row:
-        return max(values, key=abs) if row.get("statistic") else max(values)
+        return max(values)
     if "min" in row and "max" not in row:
         return min(values)
     return None

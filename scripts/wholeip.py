@@ -456,20 +456,26 @@ def limited_step(deck, limit):
     return deck
 
 
-def system_command(minutes, options="", step_limit=""):
+def whole_ip_run(name, parameters, minutes, options="", step_limit=""):
+    """Run benches/NAME.spice in $SIGNOFF_DIR, with its vectors and CPU seconds per simulated us."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    spiceinit(folder)
+    deck = bench_deck(ROOT / "benches" / f"{name}.spice", parameters, options=options)
+    if step_limit:
+        deck = limited_step(deck, step_limit)
+    cpu = run_deck(deck, folder, name, minutes)
+    table = read_table(folder / TABLE)
+    return folder, table, cpu / (1e6 * column(table, "time")[-1])
+
+
+def system_command(minutes, options="", step_limit=""):
     sun = os.environ.get("SIGNOFF_SUN")
     if sun is None:
         raise MeasureError("SIGNOFF_SUN is not set")
-    spiceinit(folder)
-    deck = bench_deck(ROOT / "benches" / "system.spice", {"sun": sun, "vdd": os.environ.get("SIGNOFF_VDD", "1.2")},
-                      options=options)
-    if step_limit:
-        deck = limited_step(deck, step_limit)
-    cpu = run_deck(deck, folder, "system", minutes)
-    table = read_table(folder / TABLE)
+    folder, table, cpu_s_per_us = whole_ip_run(
+        "system", {"sun": sun, "vdd": os.environ.get("SIGNOFF_VDD", "1.2")}, minutes, options, step_limit)
     figures = system_figures(table)
-    figures["cpu_s_per_us"] = cpu / (1e6 * column(table, "time")[-1])
+    figures["cpu_s_per_us"] = cpu_s_per_us
     ctrl_uw = controller_power(folder, figures["vloc_v"], 1e6 * figures["clock_mhz"], minutes)
     figures["ctrl_uw"] = ctrl_uw
     figures["control_uw"] = figures["vctl_uw"] + figures["drive_from_vload_uw"] + ctrl_uw
@@ -477,15 +483,9 @@ def system_command(minutes, options="", step_limit=""):
 
 
 def lowlight_command(minutes):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    sun = os.environ.get("SIGNOFF_SUN", "1.0")
-    spiceinit(folder)
-    deck = bench_deck(ROOT / "benches" / "lowlight.spice", {"sun": sun})
-    cpu = run_deck(deck, folder, "lowlight", minutes)
-    table = read_table(folder / TABLE)
-    timing = log_parameters(folder / "lowlight.log", ["tdim"])
-    figures = lowlight_figures(table, **timing)
-    figures["cpu_s_per_us"] = cpu / (1e6 * column(table, "time")[-1])
+    folder, table, cpu_s_per_us = whole_ip_run("lowlight", {"sun": os.environ.get("SIGNOFF_SUN", "1.0")}, minutes)
+    figures = lowlight_figures(table, **log_parameters(folder / "lowlight.log", ["tdim"]))
+    figures["cpu_s_per_us"] = cpu_s_per_us
     return figures
 
 
