@@ -263,4 +263,4 @@ Mismatch sample held under the top detector
    In mismatch sample 1 of the run above, the climber reversed at 62 of its 65 steps, between VCTRL 0.806 and 0.847 V. Every up step ended with top set and was turned downward, and each of the 27 down steps that followed read falling, although VLOAD rose by 3.5 mV on average between strobes. When the hold was taken, live was still moving from the up step, so the compared difference was only 0.35 mV on average (-0.67 to +1.20 mV, referred to VLOAD). With a reversal at every step the down steps always fell in the same chop state, so the chopping could not cancel the sample's offset. A step that ends with top set now lasts 64 cycles, which costs one term in the strobe's condition (the controller stays at 60 cells), and the step after the forced reversal then starts once live has nearly settled. In the tracking run at tt with three samples the run without mismatch then ended at 100.03% and samples 1 and 2 at 100.05 and 99.67%, with no wrong decision in the run without mismatch and one of 26 judged in sample 2. Sample 3 still ended at 91.53% with VCTRL at 0.858 V and 19 of 20 judged decisions wrong. Its top detector was set from 0.83 V, so every step lasted 64 cycles, but its fine step was only 16 to 18 mV, and with VLOAD rising by about 4 mV between strobes the compared difference of the down steps was 0.7 to 2.2 mV, which the sample's offset outweighed in the same chop state at every other step. In sample 1 top stayed set down to VCTRL 0.747 V, about 70 mV lower than without mismatch, so that sample made its first six steps at 64 cycles. The system run at ss_cold, in which no step ended with top set, settled in 295.5 us with no wrong decision of 11 judged, as before, and the comparator's offset over the mismatch run at tt is 3.58 mV (3 sigma). Samples 4 to 6 were not run on the schematic stage. In the ci run of 9776cd2, on the extracted stage, the six samples ended at 99.87, 99.02, 99.74, 99.79, 99.81 and 99.81%, with at most one wrong decision each, so tracking_mismatch is met there. The extracted core changes the device list ahead of the comparator, so these samples most likely draw other offsets than the schematic runs above.
 
 Load starved at 20% AM1
-   In the lowlight testbench (the whole IP on the extracted stage, the light stepped from 100% to 20% AM1 at 300 us and held for 400 us) VLOC stayed near 1.01 V and rst_n never fell, but the stage skipped most cycles and the load got almost nothing. With the high range the stage skipped 75% (tt), 76% (ss_cold) and 94% (ff_hot) of the main cycles and VLOAD fell to 0.100, 0.059 and 0.045 V. With the low-light range, which the testbench now selects, it skipped 70, 71 and 90% and VLOAD was 0.128, 0.079 and 0.066 V, and 3 of 8 judged decisions at tt and 1 of 7 at ff_hot were wrong. Whenever the stage runs it pulls PV to about 0.37 V, where three times PV is 1.1 V, so the replica's output falls under the vloc_low level once it carries the control's 40 to 70 uW, and the stage is held off until PV recovers. The replica, not the main stage's clock, sets this limit. It is not fixed, and low_light_skipping in signoff/pending lists it.
+   In the lowlight testbench (make lowlight, runs/lowlight.txt for the low-light range on the tree of commit 460a272; the whole IP on the extracted stage, the light stepped from 100% to 20% AM1 at 300 us and held for 400 us) VLOC stayed near 1.01 V and rst_n never fell, but the stage skipped most cycles and the load got almost nothing. With the high range the stage skipped 75% (tt), 76% (ss_cold) and 94% (ff_hot) of the main cycles and VLOAD fell to 0.100, 0.059 and 0.045 V. With the low-light range, which the testbench now selects, it skipped 70, 71 and 90% and VLOAD was 0.128, 0.079 and 0.066 V, and 3 of 8 judged decisions at tt and 1 of 7 at ff_hot were wrong. Whenever the stage runs it pulls PV to about 0.37 V, where three times PV is 1.1 V, so the replica's output falls under the vloc_low level once it carries the control's 40 to 70 uW, and the stage is held off until PV recovers. The replica, not the main stage's clock, sets this limit. It is not fixed, and low_light_skipping in signoff/pending lists it.
