@@ -1,15 +1,25 @@
-clock span of the main phase generator over vctrl, both ranges
+clock span of the main phase generator over vctrl, both ranges, between the pump's end detectors
 
 * local supply
 vsupply supply 0 {vdd}
 rsupply supply vloc 10
 xdecap vloc 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* control voltage from the pump's 20 pf node, stepped through 10 kohm
-* levels are the end detectors' trip points and three between
+* bias and charge pump as in the top level, pgood high and the pump idle
+xbias vloc 0 vbn vbp vref bias
+vpgood_drive pgood_drive 0 {vdd}
+rpgood pgood_drive pgood 1k
+xpump vloc 0 vbn vbp 0 0 0 pgood 0 vctrl top bot charge_pump
+xmtopp top_load top vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+xmtopn top_load top 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+xmbotp bot_load bot vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+xmbotn bot_load bot 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+
+* control voltage on the pump's 20 pf node, stepped through 10 kohm
+* the first level is the bottom detector's trip, set from the dc sweep, and the last is the top
+* detector's nominal trip
 vcontrol control_drive 0 pwl(0 0.25 36u 0.25 36.01u 0.4 48u 0.4 48.01u 0.55 60u 0.55 60.01u 0.7 72u 0.7 72.01u 0.85 84u 0.85)
 rcontrol control_drive vctrl 10k
-xcctrl vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * enable after the supply settles
 ven enable_drive 0 pwl(0 0 1u 0 1.002u {vdd})
@@ -29,17 +39,27 @@ cpr1 pr1 0 50f
 cpb1 pb1 0 50f
 cclk1 clk1 0 20f
 
-.save v(en) v(clk0) v(clk1) v(pa0) v(pr0) v(pb0) v(pa1) v(pr1) v(pb1)
+.save v(en) v(clk0) v(clk1) v(pa0) v(pr0) v(pb0) v(pa1) v(pr1) v(pb1) v(vctrl) v(top) v(bot)
+.csparam vdd={vdd}
 
 .control
 set num_threads=1
+let half = vdd/2
+
+* end detectors, static
+dc vcontrol 0.1 1.0 1m
+meas dc bot_v find v(vctrl) when v(bot)=$&half fall=1
+meas dc top_v find v(vctrl) when v(top)=$&half rise=1
+set bottom = $&bot_v
+alter @vcontrol[pwl] = [ 0 $bottom 36u $bottom 36.01u 0.4 48u 0.4 48.01u 0.55 60u 0.55 60.01u 0.7 72u 0.7 72.01u 0.85 84u 0.85 ]
+
 * whole-ip settings: gear and klu from the configuration, 10 ns maximum step
 tran 5n 84u 0 10n uic
 let half = v(en)[length(v(en)) - 1] / 2
 
 * frequency at each level, after 2 us of settling (14 us at the first)
-meas tran low_s025 when v(clk0)=$&half rise=1 td=14u
-meas tran low_e025 when v(clk0)=$&half rise=2 td=14u
+meas tran low_sbottom when v(clk0)=$&half rise=1 td=14u
+meas tran low_ebottom when v(clk0)=$&half rise=2 td=14u
 meas tran low_s040 when v(clk0)=$&half rise=1 td=38u
 meas tran low_e040 when v(clk0)=$&half rise=2 td=38u
 meas tran low_s055 when v(clk0)=$&half rise=1 td=50u
@@ -48,8 +68,8 @@ meas tran low_s070 when v(clk0)=$&half rise=1 td=62u
 meas tran low_e070 when v(clk0)=$&half rise=3 td=62u
 meas tran low_s085 when v(clk0)=$&half rise=1 td=74u
 meas tran low_e085 when v(clk0)=$&half rise=3 td=74u
-meas tran high_s025 when v(clk1)=$&half rise=1 td=14u
-meas tran high_e025 when v(clk1)=$&half rise=3 td=14u
+meas tran high_sbottom when v(clk1)=$&half rise=1 td=14u
+meas tran high_ebottom when v(clk1)=$&half rise=3 td=14u
 meas tran high_s040 when v(clk1)=$&half rise=1 td=38u
 meas tran high_e040 when v(clk1)=$&half rise=3 td=38u
 meas tran high_s055 when v(clk1)=$&half rise=1 td=50u
@@ -58,23 +78,23 @@ meas tran high_s070 when v(clk1)=$&half rise=1 td=62u
 meas tran high_e070 when v(clk1)=$&half rise=5 td=62u
 meas tran high_s085 when v(clk1)=$&half rise=1 td=74u
 meas tran high_e085 when v(clk1)=$&half rise=9 td=74u
-let low_khz_025 = 1e-3 / (low_e025 - low_s025)
+let low_khz_bottom = 1e-3 / (low_ebottom - low_sbottom)
 let low_khz_040 = 1e-3 / (low_e040 - low_s040)
 let low_khz_055 = 1e-3 / (low_e055 - low_s055)
 let low_khz_070 = 2e-3 / (low_e070 - low_s070)
 let low_khz_085 = 2e-3 / (low_e085 - low_s085)
-let high_mhz_025 = 2e-6 / (high_e025 - high_s025)
+let high_mhz_bottom = 2e-6 / (high_ebottom - high_sbottom)
 let high_mhz_040 = 2e-6 / (high_e040 - high_s040)
 let high_mhz_055 = 4e-6 / (high_e055 - high_s055)
 let high_mhz_070 = 4e-6 / (high_e070 - high_s070)
 let high_mhz_085 = 8e-6 / (high_e085 - high_s085)
-let low_fmin_khz = low_khz_025
+let low_fmin_khz = low_khz_bottom
 let low_fmax_khz = low_khz_085
-let high_fmin_mhz = high_mhz_025
+let high_fmin_mhz = high_mhz_bottom
 let high_fmax_mhz = high_mhz_085
 let high_fmid_mhz = high_mhz_055
-print low_khz_025 low_khz_040 low_khz_055 low_khz_070 low_khz_085
-print high_mhz_025 high_mhz_040 high_mhz_055 high_mhz_070 high_mhz_085
+print low_khz_bottom low_khz_040 low_khz_055 low_khz_070 low_khz_085
+print high_mhz_bottom high_mhz_040 high_mhz_055 high_mhz_070 high_mhz_085
 print low_fmin_khz low_fmax_khz high_fmin_mhz high_fmax_mhz high_fmid_mhz
 
 * one cycle traced edge by edge (pa, ph2, pb, ph2, pa), slowest in the low range, fastest in the high

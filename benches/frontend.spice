@@ -57,8 +57,7 @@ vstrobe_drive strobe_drive 0 pwl(0 0 {t0+30*tc} 0 {t0+30*tc+edge} {vdd} {t0+31*t
 rstrobe strobe_drive strobe 1k
 
 * external vctrl source, 10 kohm through a tester relay that opens before fix falls
-* it ramps vctrl up through the top detector and down through the bottom one
-vforce force 0 pwl(0 0.15 1.5u 0.15 5.5u 0.95 5.8u 0.95 6.8u 0.4 11u 0.15)
+vforce force 0 0.15
 rforce force forced 10k
 vrelay relay 0 pwl(0 1 11.2u 1 {11.2u+edge} 0)
 srelay forced vctrl relay 0 tester_relay
@@ -79,7 +78,7 @@ xmbotn bot_load bot 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 xmvctrl 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 cwires cmp 0 5f
 
-.save v(vctrl) v(cmp) v(strobe) v(top) v(bot) v(xsampler.held) v(xsampler.live) i(vblocks)
+.save v(vctrl) v(cmp) v(strobe) v(xsampler.held) v(xsampler.live) i(vblocks)
 + i(vload_steps) i(vcomparator_meter)
 
 .csparam vdd={vdd} tc={tc} t0={t0} tstrobe={tstrobe} tstop={tstop} tight={tight}
@@ -95,9 +94,7 @@ tran 10n $&tstop 0 10n
 let half = vdd/2
 let hold_difference = v(xsampler.live) - v(xsampler.held)
 
-* end detectors and preset
-meas tran top_v find v(vctrl) when v(top)=$&half rise=1 from=1.5u to=5.8u
-meas tran bot_v find v(vctrl) when v(bot)=$&half rise=1 from=5.8u to=11.2u
+* preset
 let t_preset = treset - 0.1u
 meas tran preset_v find v(vctrl) at=$&t_preset
 meas tran t_settled when v(vctrl)=0.5 cross=last from=$&tforce to=$&treset
@@ -197,8 +194,6 @@ let power = 1e6*vdd*supply_current
 let comparator_power = 1e6*vdd*comparator_current
 let attenuator = -1e6*load_current
 
-echo "top_v = $&top_v"
-echo "bot_v = $&bot_v"
 echo "preset_v = $&preset_v"
 echo "preset_error_mv = $&preset_error"
 echo "preset_us = $&preset_us"
