@@ -7,7 +7,7 @@ xdecap vloc 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * the bias supply current is read through a zero-volt source
 vibias vloc vbias 0
-xbias vbias 0 vbn vbp vref bias
+xbias vbias 0 vbn vbp vref vbottom bias
 
 * next stages
 xsink sinkout vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2

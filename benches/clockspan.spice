@@ -6,10 +6,10 @@ rsupply supply vloc 10
 xdecap vloc 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * bias and charge pump as in the top level, pgood high and the pump idle
-xbias vloc 0 vbn vbp vref bias
+xbias vloc 0 vbn vbp vref vbottom bias
 vpgood_drive pgood_drive 0 {vdd}
 rpgood pgood_drive pgood 1k
-xpump vloc 0 vbn vbp 0 0 0 pgood 0 vctrl top bot charge_pump
+xpump vloc 0 vbn vbp vbottom 0 0 0 pgood 0 vctrl top bot charge_pump
 xmtopp top_load top vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 xmtopn top_load top 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 xmbotp bot_load bot vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35

@@ -15,7 +15,7 @@ rsupply supply_blocks vdd 10
 xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 vcomparator_meter vdd comparator_supply 0
 rbiassupply supply bias_supply 10
-xbias bias_supply 0 vbn vbp vref bias
+xbias bias_supply 0 vbn vbp vref vbottom bias
 
 * load rail: 1.3 v, 50 mv of ripple at the clock, and 0.4 mv steps as each step's sample ends
 * steps 1 to 4 present rise, rise, fall and fall; step 5 holds vload constant
@@ -66,7 +66,7 @@ srelay forced vctrl relay 0 tester_relay
 * blocks
 xsampler vdd 0 vload sample chop inp inn sampler
 xcomparator comparator_supply 0 vbn inp inn strobe sample cmp comparator
-xpump vdd 0 vbn vbp up dn coarse rst_n fix vctrl top bot charge_pump
+xpump vdd 0 vbn vbp vbottom up dn coarse rst_n fix vctrl top bot charge_pump
 
 * next stages: controller inputs and the phase generator's vctrl device
 xmcmpp cmp_load cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35

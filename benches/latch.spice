@@ -14,7 +14,7 @@ vbounce local_ground 0 pulse(0 {bounce} {100n+tripple/4} {edge} {edge} {tripple/
 rsupply supply vdd 10
 xdecap vdd local_ground sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 rbiassupply supply bias_supply 10
-xbias bias_supply local_ground vbn vbp vref bias
+xbias bias_supply local_ground vbn vbp vref vbottom bias
 
 * inputs: the held and live sides as the sampler presents them, reversed at a fraction turn of
 * every strobe period after its rising edge

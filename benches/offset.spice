@@ -9,7 +9,7 @@ vblocks supply supply_blocks 0
 rsupply supply_blocks vdd 10
 xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 rbiassupply supply bias_supply 10
-xbias bias_supply 0 vbn vbp vref bias
+xbias bias_supply 0 vbn vbp vref vbottom bias
 
 * inputs: the held and live sides as the sampler presents them, 12 pf and 30 pf behind 10 kohm
 vdiff difference 0 pwl(0 {-span} {tstart} {-span} {tstart+tramp} {span} {tstart+2*tramp} {-span})

@@ -15,7 +15,7 @@ xreplica pv 0 vloc vctl vbn vref init pa pb replica
 vctlmeter vloc vctl 0
 
 * supervision
-xbias vctl 0 vbn vbp vref bias
+xbias vctl 0 vbn vbp vref vbottom bias
 xsupervisor vctl 0 vbn vref init rst_n vloc_low supervisor
 cinit init 0 5f
 crst rst_n 0 5f

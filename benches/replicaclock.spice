@@ -16,7 +16,7 @@ xreplica pv 0 vloc vctl vbn vref init pa pb replica
 
 * clamp reference, with its own meter so that the figure is the local supply's alone
 vbiasmeter vloc vbias 0
-xbias vbias 0 vbn vbp vref bias
+xbias vbias 0 vbn vbp vref vbottom bias
 
 .save v(pa) v(pb) v(vctl) vctlmeter#branch v(pv)
 .tran 5n 20u uic

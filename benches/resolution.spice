@@ -9,7 +9,7 @@ vblocks supply supply_blocks 0
 rsupply supply_blocks vdd 10
 xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 rbiassupply supply bias_supply 10
-xbias bias_supply 0 vbn vbp vref bias
+xbias bias_supply 0 vbn vbp vref vbottom bias
 
 * inputs: the held and live sides as the sampler presents them, 12 pf and 30 pf behind 100 kohm
 * the difference is +, -, +, - for 32 cycles each and is strobed at cycle 30; the preamplifiers

@@ -14,7 +14,7 @@ vpv cell pv 0
 vsupply supply 0 pwl(0 0 20u {vdd})
 rsupply supply vdrv 10
 xdecap vdrv 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xbias vdrv 0 vbn vbp vref bias
+xbias vdrv 0 vbn vbp vref vbottom bias
 
 * phases from the main generator, vctrl held through 10 kohm at the preset level
 .param vctrl=0.55

@@ -5,7 +5,7 @@ vsupply supply 0 pwl(0 0 150u 1.5 250u 0.7 312.5u 1.2 332.5u 1.2 370u 1.5)
 rsupply supply vloc 10
 xdecap vloc 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-xbias vloc 0 vbn vbp vref bias
+xbias vloc 0 vbn vbp vref vbottom bias
 vimeter vloc vsup 0
 xsupervisor vsup 0 vbn vref init rst_n vloc_low supervisor
 

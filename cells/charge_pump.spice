@@ -1,6 +1,6 @@
 * vctrl charge pump: one-shot gated mirror currents, reset preset, end detectors
 
-.subckt charge_pump vdd vss vbn vbp up dn coarse rst_n fix vctrl top bot
+.subckt charge_pump vdd vss vbn vbp vbottom up dn coarse rst_n fix vctrl top bot
 
 xcctrl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
@@ -135,13 +135,21 @@ xmtip top top_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xmtin top top_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 
 * bottom detector
-* trips near 0.25 v against about 30 na, part of it across the source resistor
-xmbref bot_sense bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=7
-xmbsen bot_sense vctrl bot_source vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1
-xrbot bot_source vss vss sky130_fd_pr__res_high_po w=0.35 l=6000
-xmbip bot_b bot_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xmbin bot_b bot_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-xmbop bot bot_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xmbon bot bot_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* vctrl is compared with the bias's vbottom tap, so the trip follows vref and not a threshold
+* voltage. the pair sits in its own well, in weak inversion, for headroom at vdd = 1.0 v with
+* its gates near 0.24 v, and its size holds the offset near 3 mv (1 sigma)
+xmbtail bot_tail bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.27 as=0.27 pd=2.5 ps=2.5
+xmbin bot_first vctrl bot_tail bot_tail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.2 as=2.2 pd=17 ps=17
+xmbref bot_mirror vbottom bot_tail bot_tail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.2 as=2.2 pd=17 ps=17
+xmbmd bot_mirror bot_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.1 as=1.1 pd=8.6 ps=8.6
+xmbmo bot_first bot_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.1 as=1.1 pd=8.6 ps=8.6
+
+* gain stage
+* twice the mirror's width against one bias unit, so it balances where the pair does
+xmbg1 bot_sense bot_first vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.1 as=1.1 pd=8.6 ps=8.6
+xmbg2 bot_sense bot_first vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.1 as=1.1 pd=8.6 ps=8.6
+xmbload bot_sense bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.27 as=0.27 pd=2.5 ps=2.5
+xmbop bot bot_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.2 ps=2.2
+xmbon bot bot_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 .ends charge_pump
