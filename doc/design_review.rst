@@ -71,8 +71,8 @@ Second review
    * - 9
      - An up-down counter that mirrors VCTRL counts every correction of pump leakage or up/down mismatch as movement, reaches its end while VCTRL is still at the optimum, and from then on reverses every up step, so leakage pulls the clock to the bottom of the range.
      - high
-     - The controller has no position counter. The charge pump compares VCTRL with two levels (top near 0.85 V, bot near 0.2 V), and the controller reverses on those.
-     - frontend testbench (top_v, bot_v). The 20 ms model run with drift and pump mismatch is not built yet (pending model).
+     - The controller has no position counter. The charge pump compares VCTRL with two levels (top near 0.85 V, bot near 0.24 V), and the controller reverses on those.
+     - clockspan testbench (top_v, bot_v, read on a dc sweep). The 20 ms model run with drift and pump mismatch is not built yet (pending model).
    * - 10
      - The held VLOAD sample droops and takes charge injection in the same direction in both chop states, so chopping does not cancel it, and near the maximum it can exceed the change of a fine step over a 64-cycle step at 225 kHz.
      - medium
@@ -121,8 +121,8 @@ The first cut was read block by block and its decks were rerun on copies with th
    * - 12
      - The top end detector never tripped, so the upward reversal did not exist.
      - high
-     - Top and bottom detectors resized to trip near 0.85 and 0.25 V at every corner.
-     - frontend testbench rows top_v and bot_v at every corner.
+     - The top detector senses VCTRL through a device with a source resistor and trips at 0.78 to 0.86 V.
+     - frontend_top, read on a dc sweep in the clockspan testbench at every corner and at VLOC 1.0 and 1.5 V. It misses 0.80 V at VLOC 1.0 V (signoff/pending).
    * - 13
      - At ss_cold and VLOC 1.0 V the pump stepped 11.6 mV up against 25.4 mV down, and the preset had reached only 0.18 V after 6.4 us.
      - high
@@ -148,3 +148,21 @@ The first cut was read block by block and its decks were rerun on copies with th
      - high
      - A load-rail limit in the power stage trips near 1.65 V, and the controller skips cycles while it is high.
      - light_load_rail and light_load_supply at every corner.
+
+Testbench findings
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Hidden by a fast ramp, the bottom detector tripped at 0.41 to 0.45 V, so the lowest clocks missed 225 kHz and 0.8 MHz.
+     - high
+     - VCTRL compared with vbottom, 0.47 of vref.
+     - frontend_bot, clock_low_min and clock_high_min at the dc-swept trip.

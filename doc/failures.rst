@@ -115,6 +115,9 @@ Top end detector never tripped
 Bottom detector spread and power
    The bare sense device tripped at 0.20 to 0.29 V across corners. Source degeneration (w=50, 6 MOhm) gives 0.223 to 0.244 V. At 9 MOhm the detector's gain fell so low that its sense node rested mid-rail and the front end drew 10 to 13 uW at ff_hot.
 
+Bottom detector tripped near 0.43 V
+   The frontend testbench read the end detectors while VCTRL ramped at 60 to 200 mV/us. The bottom detector's sense device had its source on 6 MOhm, and its gate-source capacitance dragged that node along with VCTRL, so the ramp read 0.22 to 0.24 V, and the top detector 0.80 to 0.90 V, as in the two entries above. Read on a dc sweep of VCTRL (clockspan testbench on commit 803d824, every corner, VLOC 1.0 and 1.5 V, schematic) the bottom detector tripped at 0.408 to 0.446 V and the top one at 0.782 to 0.864 V. The 26 nA reference dropped about 0.16 V across the source resistor on top of a gate-source voltage near 0.27 V. The climber turns upward whenever bot is set, so the lowest clock that it could set was 227 to 265 kHz (low range) and 0.83 to 1.23 MHz (high range) at tt, and up to 541 kHz and 2.37 MHz at ff_hot, against 225 kHz and 0.8 MHz. With the resistor shorted the bare device tripped at 0.172 V at ff_hot and 0.283 V at ss_cold (a dc sweep of the bias and pump alone, not kept), so a smaller resistor could not hold the process and temperature spread inside 0.20 to 0.30 V. The detector now compares VCTRL with vbottom, a tap at 0.47 of vref in the bias's divider, through a weak-inversion pMOS pair and a gain stage. On commit 49914b1 it trips at 0.230 to 0.247 V, and the lowest clocks are at most 141 kHz and 0.685 MHz (ff_hot, VLOC 1.5 V). The top detector was not changed, and frontend_top is listed in signoff/pending.
+
 Well diode under the hold switches leaked
    The kit's pw2dn diode on the isolated well of the hold switches drew about 1 uA at the default gmin and moved the live node from 0.326 to 0.42 V. It is left out, and the sampler says so.
 
