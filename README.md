@@ -20,92 +20,94 @@ alrtripler is a hard IP on SKY130 that lifts one 1 cm2 amorphous-silicon cell ne
 
 ## Results
 
-The figures below come from the run of .ci/run on a clean clone of commit 9776cd2, with 8 testbench jobs on 8 cores, unless a paragraph names another run. Every whole-IP testbench (system, tracking, coldstart, coldramp, lightload) and the stage testbench simulate the power stage's core from its extraction (see the last paragraph of this section) and every other block from its schematic. The block testbenches simulate their block's schematic. The bench cell is described under Bench cell. Decks and logs are in build/signoff/alrtripler/spec/BENCH/CORNER/, and `signoff sim signoff/alrtripler.toml BENCH --corner CORNER` repeats one.
+The figures below come from the run of .ci/run on a clean clone of commit d652d9f, with 8 testbench jobs on 8 cores, unless a paragraph names another run. Every whole-IP testbench (system, tracking, coldstart, coldramp, lightload) and the stage testbench simulate the power stage's core from its extraction (see the last paragraph of this section) and every other block from its schematic. The block testbenches simulate their block's schematic. The bench cell is described under Bench cell. Decks and logs are in build/signoff/alrtripler/spec/BENCH/CORNER/, and `signoff sim signoff/alrtripler.toml BENCH --corner CORNER` repeats one.
 
-The table is written by scripts/results_table.py from that run's build/signoff/alrtripler/spec/values.csv. Each cell holds the worst value at that corner over the conditions and samples that the row judges there. Rows that are not met or not run are listed in signoff/pending with their reasons. In that run every row that was measured is met, the two planted faults were caught and signoff/power_stage.toml ended SIGNOFF PASS. signoff/alrtripler.toml ended SIGNOFF FAIL only because tracking_mismatch, then still listed in signoff/pending, was met, which signoff counts as a stale entry; the list has since been corrected, and no ci run has been made on the corrected list.
+The table is written by scripts/results_table.py from that run's build/signoff/alrtripler/spec/values.csv. Each cell holds the worst value at that corner over the conditions and samples that the row judges there. Rows that are not met or not run are listed in signoff/pending with their reasons. In that run every row that was measured is met except frontend_top, the two planted faults were caught, signoff/alrtripler.toml ended SIGNOFF OPEN and signoff/power_stage.toml ended SIGNOFF PASS.
+
+The end detectors are read on a dc sweep of VCTRL in the clockspan testbench, with the bias and the charge pump connected as in the top level, and the lowest clocks of both ranges are taken with VCTRL at the bottom detector's measured trip, which is the lowest VCTRL that the climber can set. The bottom detector compares VCTRL with vbottom, a tap at 0.47 of vref in the bias's divider, and trips at 0.230 to 0.247 V. The top detector trips at 0.782 to 0.864 V. It fails frontend_top at VLOC 1.0 V at tt (0.787 V) and ff_hot (0.782 V), because its trip rises by about 55 mV from VLOC 1.0 to 1.5 V, and it is listed in signoff/pending.
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| function_tt (system.vload_v) | >= 1.1 V | 1.341 |  |  | extracted stage |
-| load_voltage (system.vload_v) | >= 1.1 V | 1.341 | 1.389 | 1.201 | extracted stage |
-| settle_time (system.settle_us) | <= 400 us | 59.79 | 245.6 | 40.81 | extracted stage |
-| efficiency (system.efficiency_pct) | >= 50 % | 80.86 | 80.25 | 76.03 | extracted stage |
-| efficiency_stretch (system.efficiency_pct) | >= 65 % (stretch) | 80.86 | 80.25 | 76.03 | extracted stage |
-| control_power (system.control_uw) | <= 120 uW | 47.91 |  |  | extracted stage |
-| tracking (tracking.ratio_pct) | >= 97 % | 99.45 |  |  | extracted stage |
-| tracking_mismatch (tracking.ratio_pct) | >= 97 % | 99.02 (worst of 6 samples) |  |  | extracted stage |
+| function_tt (system.vload_v) | >= 1.1 V | 1.339 |  |  | extracted stage |
+| load_voltage (system.vload_v) | >= 1.1 V | 1.339 | 1.393 | 1.203 | extracted stage |
+| settle_time (system.settle_us) | <= 400 us | 60.5 | 247.2 | 200.3 | extracted stage |
+| efficiency (system.efficiency_pct) | >= 50 % | 81.46 | 80.2 | 78.52 | extracted stage |
+| efficiency_stretch (system.efficiency_pct) | >= 65 % (stretch) | 81.46 | 80.2 | 78.52 | extracted stage |
+| control_power (system.control_uw) | <= 120 uW | 44.76 |  |  | extracted stage |
+| tracking (tracking.ratio_pct) | >= 97 % | 99.81 |  |  | extracted stage |
+| tracking_mismatch (tracking.ratio_pct) | >= 97 % | 99.76 (worst of 6 samples) |  |  | extracted stage |
 | tracking_low_light (model.tracking20_pct) | >= 97 % |  |  |  | not run |
-| cold_start (coldstart.vloc_up_us) | <= 200 us | 27.24 | 34.93 | 33.25 | extracted stage |
+| cold_start (coldstart.vloc_up_us) | <= 200 us | 27.24 | 34.93 | 33.35 | extracted stage |
 | cold_start_low_light (coldstart.vloc_up_us) | <= 200 us (stretch) |  |  |  | not run |
 | bias_start (biasstart.start_us) | <= 20 us | 0 (2 runs) | 0.2087 (2 runs) | 0 (2 runs) | schematic |
-| clock_low_min (clockspan.low_fmin_khz) | <= 225 kHz | 95.42 (2 runs) | 76.65 (2 runs) | 144.2 (2 runs) | schematic |
-| clock_low_max (clockspan.low_fmax_khz) | >= 800 kHz | 1592 (2 runs) | 1116 (2 runs) | 2305 (2 runs) | schematic |
-| clock_high_min (clockspan.high_fmin_mhz) | <= 0.8 MHz | 0.4627 (2 runs) | 0.324 (2 runs) | 0.701 (2 runs) | schematic |
-| clock_high_max (clockspan.high_fmax_mhz) | >= 2.6 MHz | 4.203 (2 runs) | 2.777 (2 runs) | 5.917 (2 runs) | schematic |
+| clock_low_min (clockspan.low_fmin_khz) | <= 225 kHz | 95.05 (2 runs) | 79.13 (2 runs) | 140.8 (2 runs) | schematic |
+| clock_low_max (clockspan.low_fmax_khz) | >= 800 kHz | 1594 (2 runs) | 1118 (2 runs) | 2300 (2 runs) | schematic |
+| clock_high_min (clockspan.high_fmin_mhz) | <= 0.8 MHz | 0.4607 (2 runs) | 0.3239 (2 runs) | 0.6851 (2 runs) | schematic |
+| clock_high_max (clockspan.high_fmax_mhz) | >= 2.6 MHz | 4.212 (2 runs) | 2.781 (2 runs) | 5.931 (2 runs) | schematic |
 | model_agreement (model.agreement_pct) | <= 5 % |  |  |  | not run |
 | logic_bench (logicbench.failures) | <= 0 |  |  |  | not run |
 | logic_reset (logicbench.unknown_outputs) | <= 0 |  |  |  | not run |
 | logic_setup_slack (logicflow.setup_slack_ns) | >= 0 ns |  |  |  | not run |
 | logic_hold_slack (logicflow.hold_slack_ns) | >= 0 ns |  |  |  | not run |
 | logic_route (logicflow.route_violations) | <= 0 |  |  |  | not run |
-| charge_ratio (system.current_ratio) | >= 3 | 3.364 | 3.325 | 3.534 | extracted stage |
+| charge_ratio (system.current_ratio) | >= 3 | 3.33 | 3.338 | 3.418 | extracted stage |
 | decisions (system.wrong_decisions) | <= 0 | 0 | 0 | 0 | extracted stage |
-| tracking_sweep_end (tracking.sweep_end_pct) | <= 94 % | 82.08 |  |  | extracted stage |
+| tracking_sweep_end (tracking.sweep_end_pct) | <= 94 % | 82.26 |  |  | extracted stage |
 | tracking_decisions (tracking.wrong_decisions) | <= 0 | 0 |  |  | extracted stage |
 | cold_start_resets (coldstart.rst_falls) | <= 0 | 0 | 0 | 0 | extracted stage |
-| cold_ramp_supply (coldramp.vloc_end_v) | >= 1 V | 1.068 | 1.122 | 1.025 | extracted stage |
+| cold_ramp_supply (coldramp.vloc_end_v) | >= 1 V | 1.108 | 1.125 | 1.037 | extracted stage |
 | cold_ramp_releases (coldramp.rst_releases) | >= 1, <= 1 | 1 | 1 | 1 | extracted stage |
-| light_load_rail (lightload.vload_max_v) | <= 1.95 V | 1.751 | 1.798 | 1.592 | extracted stage |
-| light_load_supply (lightload.vloc_max_v) | <= 1.8 V | 1.686 | 1.721 | 1.49 | extracted stage |
-| stage_charge_ratio (stage.current_ratio) | >= 3 | 3.574 | 3.397 | 3.743 | extracted stage |
+| light_load_rail (lightload.vload_max_v) | <= 1.95 V | 1.748 | 1.808 | 1.62 | extracted stage |
+| light_load_supply (lightload.vloc_max_v) | <= 1.8 V | 1.686 | 1.721 | 1.519 | extracted stage |
+| stage_charge_ratio (stage.current_ratio) | >= 3 | 3.574 | 3.398 | 3.743 | extracted stage |
 | cold_ramp_resets (coldramp.rst_falls) | <= 0 | 0 | 0 | 0 | extracted stage |
-| reuse_gain (stage.reuse_gain_pct) | >= 1 % | 9.592 | 3.927 | 13.47 | extracted stage |
-| clock_gap_low (clockspan.low_gap_ns) | >= 5 ns | 9.21 (2 runs) | 13 (2 runs) | 7.23 (2 runs) | schematic |
-| clock_ph2a_low (clockspan.low_ph2a_ns) | >= 20 ns, <= 45 ns | 30.25 to 32.55 (2 runs) | 34.5 to 38.4 (2 runs) | 24.73 to 27.49 (2 runs) | schematic |
-| clock_ph2b_low (clockspan.low_ph2b_ns) | >= 20 ns, <= 45 ns | 28.51 to 29.77 (2 runs) | 30.28 to 32.1 (2 runs) | 23.25 to 25.62 (2 runs) | schematic |
+| reuse_gain (stage.reuse_gain_pct) | >= 1 % | 9.597 | 3.924 | 13.48 | extracted stage |
+| clock_gap_low (clockspan.low_gap_ns) | >= 5 ns | 9.11 (2 runs) | 12.99 (2 runs) | 7.14 (2 runs) | schematic |
+| clock_ph2a_low (clockspan.low_ph2a_ns) | >= 20 ns, <= 45 ns | 30.37 to 34.01 (2 runs) | 33.91 to 38.25 (2 runs) | 24.63 to 28.24 (2 runs) | schematic |
+| clock_ph2b_low (clockspan.low_ph2b_ns) | >= 20 ns, <= 45 ns | 28.36 to 29.92 (2 runs) | 27.74 to 30.68 (2 runs) | 23.09 to 25.83 (2 runs) | schematic |
 | clock_slips_low (clockspan.low_slips) | <= 0 | 0 (2 runs) | 0 (2 runs) | 0 (2 runs) | schematic |
-| clock_gap_high (clockspan.high_gap_ns) | >= 5 ns | 9.17 (2 runs) | 12.78 (2 runs) | 7.29 (2 runs) | schematic |
-| clock_ph2a_high (clockspan.high_ph2a_ns) | >= 20 ns, <= 45 ns | 30.38 to 33.71 (2 runs) | 34.39 to 38.32 (2 runs) | 24.88 to 28.63 (2 runs) | schematic |
-| clock_ph2b_high (clockspan.high_ph2b_ns) | >= 20 ns, <= 45 ns | 26.38 to 30.13 (2 runs) | 29.25 to 30.58 (2 runs) | 22.56 to 26.23 (2 runs) | schematic |
+| clock_gap_high (clockspan.high_gap_ns) | >= 5 ns | 9.23 (2 runs) | 13.14 (2 runs) | 7.24 (2 runs) | schematic |
+| clock_ph2a_high (clockspan.high_ph2a_ns) | >= 20 ns, <= 45 ns | 29.95 to 34.57 (2 runs) | 34.09 to 38.65 (2 runs) | 25 to 28.51 (2 runs) | schematic |
+| clock_ph2b_high (clockspan.high_ph2b_ns) | >= 20 ns, <= 45 ns | 28.64 to 30.16 (2 runs) | 29.07 to 29.95 (2 runs) | 23.3 to 25.05 (2 runs) | schematic |
 | clock_slips_high (clockspan.high_slips) | <= 0 | 0 (2 runs) | 0 (2 runs) | 0 (2 runs) | schematic |
-| replica_start (replica.vloc_up_us) | <= 200 us | 32.97 (3 runs) | 46.24 (3 runs) | 36.93 (3 runs) | schematic |
+| replica_start (replica.vloc_up_us) | <= 200 us | 32.97 (3 runs) | 46.22 (3 runs) | 36.93 (3 runs) | schematic |
 | replica_start_low_light (replica.vloc_up_us) | <= 200 us (stretch) |  |  |  | not run |
-| replica_ramp (replica.vloc_final_v) | >= 1 V | 1.632 | 1.675 | 1.378 | schematic |
+| replica_ramp (replica.vloc_final_v) | >= 1 V | 1.632 | 1.665 | 1.378 | schematic |
 | replica_resets (replica.rst_falls) | <= 0 | 0 (4 runs) | 0 (4 runs) | 0 (4 runs) | schematic |
-| replica_budget (replica.vloc_final_v) | >= 1.1 V | 1.653 | 1.679 | 1.501 | schematic |
+| replica_budget (replica.vloc_final_v) | >= 1.1 V | 1.654 | 1.672 | 1.501 | schematic |
 | replica_vloc_max (replica.vloc_max_v) | <= 1.8 V | 1.685 (4 runs) | 1.719 (4 runs) | 1.592 (4 runs) | schematic |
-| replica_stack_max (replica.vstack_max_v) | <= 1.95 V | 1.775 (2 runs) | 1.793 (2 runs) | 1.682 (2 runs) | schematic |
-| replica_clock_min (replicaclock.clock_mhz) | >= 1.5 MHz | 2.264 (2 runs) | 1.742 (2 runs) | 2.509 (2 runs) | schematic |
-| replica_clock_max (replicaclock.clock_mhz) | <= 3 MHz | 2.284 (2 runs) | 2.083 (2 runs) | 2.625 (2 runs) | schematic |
-| replica_gap_ab (replicaclock.gap_ab_ns) | >= 5 ns | 83.18 (2 runs) | 92.48 (2 runs) | 66.86 (2 runs) | schematic |
-| replica_gap_ba (replicaclock.gap_ba_ns) | >= 5 ns | 56.94 (2 runs) | 60.27 (2 runs) | 57.47 (2 runs) | schematic |
+| replica_stack_max (replica.vstack_max_v) | <= 1.95 V | 1.77 (2 runs) | 1.795 (2 runs) | 1.682 (2 runs) | schematic |
+| replica_clock_min (replicaclock.clock_mhz) | >= 1.5 MHz | 2.264 (2 runs) | 1.743 (2 runs) | 2.514 (2 runs) | schematic |
+| replica_clock_max (replicaclock.clock_mhz) | <= 3 MHz | 2.275 (2 runs) | 2.08 (2 runs) | 2.628 (2 runs) | schematic |
+| replica_gap_ab (replicaclock.gap_ab_ns) | >= 5 ns | 83.57 (2 runs) | 93.54 (2 runs) | 67.32 (2 runs) | schematic |
+| replica_gap_ba (replicaclock.gap_ba_ns) | >= 5 ns | 59.63 (2 runs) | 60.36 (2 runs) | 56.6 (2 runs) | schematic |
 | supervisor_init (supervisor.init_on_v) | >= 0.5 V, <= 0.7 V | 0.5984 | 0.6642 | 0.5224 | schematic |
-| supervisor_reset_rise (supervisor.rst_rise_v) | >= 0.95 V, <= 1 V | 0.9741 | 0.9799 | 0.9779 | schematic |
-| supervisor_reset_fall (supervisor.rst_fall_v) | >= 0.8 V, <= 0.9 V | 0.8505 | 0.8433 | 0.8563 | schematic |
+| supervisor_reset_rise (supervisor.rst_rise_v) | >= 0.95 V, <= 1 V | 0.9744 | 0.9802 | 0.978 | schematic |
+| supervisor_reset_fall (supervisor.rst_fall_v) | >= 0.8 V, <= 0.9 V | 0.8508 | 0.8436 | 0.8565 | schematic |
 | supervisor_low_release (supervisor.low_fall_v) | >= 1 V, <= 1.05 V | 1.035 | 1.041 | 1.039 | schematic |
 | supervisor_low (supervisor.low_rise_v) | >= 1 V, <= 1.05 V | 1.01 | 1.011 | 1.015 | schematic |
-| frontend_top (frontend.top_v) | >= 0.8 V, <= 0.9 V | 0.8163 to 0.8709 (4 runs) | 0.8501 to 0.8961 (4 runs) | 0.8022 to 0.8594 (4 runs) | schematic |
-| frontend_bot (frontend.bot_v) | >= 0.2 V, <= 0.3 V | 0.2303 to 0.2415 (4 runs) | 0.2234 to 0.2418 (4 runs) | 0.2361 to 0.2435 (4 runs) | schematic |
-| pump_ratio_fine (frontend.ratio_fine) | >= 0.8, <= 1.25 | 0.9548 to 0.9752 (2 runs) | 0.8404 to 0.9436 (2 runs) | 0.989 to 1.004 (2 runs) | schematic |
-| pump_ratio_coarse (frontend.ratio_coarse) | >= 0.8, <= 1.25 | 0.9577 to 0.9614 (2 runs) | 0.8214 to 0.9155 (2 runs) | 1.02 to 1.043 (2 runs) | schematic |
-| preset_error (frontend.preset_error_mv) | <= 50 mV | 25.1 (2 runs) | 35.98 (2 runs) | 28.14 (2 runs) | schematic |
-| preset_time (frontend.preset_us) | <= 10 us | 2.038 (2 runs) | 3.022 (2 runs) | 1.47 (2 runs) | schematic |
-| pump_drift (frontend.drift_fine_steps) | <= 1 | 0.0008285 (2 runs) | 0.0007645 (2 runs) | 0.1243 (2 runs) | schematic |
-| hold_error (frontend.hold_error_mv) | <= 0.1 mV | 0.0592 (2 runs) | 0.0964 (2 runs) | 0.0736 (2 runs) | schematic |
+| frontend_top (clockspan.top_v) | >= 0.8 V, <= 0.9 V | 0.7874 to 0.8409 (2 runs), not met | 0.8047 to 0.8637 (2 runs) | 0.7824 to 0.8334 (2 runs), not met | schematic |
+| frontend_bot (clockspan.bot_v) | >= 0.2 V, <= 0.3 V | 0.2315 to 0.2435 (2 runs) | 0.2335 to 0.2465 (2 runs) | 0.2299 to 0.2423 (2 runs) | schematic |
+| pump_ratio_fine (frontend.ratio_fine) | >= 0.8, <= 1.25 | 0.9545 to 0.9745 (2 runs) | 0.8402 to 0.946 (2 runs) | 0.9886 to 1.004 (2 runs) | schematic |
+| pump_ratio_coarse (frontend.ratio_coarse) | >= 0.8, <= 1.25 | 0.9573 to 0.9585 (2 runs) | 0.8211 to 0.9155 (2 runs) | 1.02 to 1.043 (2 runs) | schematic |
+| preset_error (frontend.preset_error_mv) | <= 50 mV | 25.12 (2 runs) | 35.96 (2 runs) | 28.16 (2 runs) | schematic |
+| preset_time (frontend.preset_us) | <= 10 us | 2.05 (2 runs) | 3.047 (2 runs) | 1.476 (2 runs) | schematic |
+| pump_drift (frontend.drift_fine_steps) | <= 1 | 0.0008243 (2 runs) | 0.0007851 (2 runs) | 0.1249 (2 runs) | schematic |
+| hold_error (frontend.hold_error_mv) | <= 0.1 mV | 0.0616 (2 runs) | 0.086 (2 runs) | 0.0752 (2 runs) | schematic |
 | frontend_decision (frontend.cmp_correct) | >= 1 | 1 (4 runs) | 1 (4 runs) | 1 (4 runs) | schematic |
 | comparator_resolution (resolution.resolution_correct) | >= 1 | 1 (4 runs) | 1 (4 runs) | 1 (4 runs) | schematic |
 | capture_register (latch.capture_errors) | <= 0 | 0 (8 runs) |  | 0 (8 runs) | schematic |
 | comparator_decision_time (resolution.decision_ns) | <= 100 ns | 4.701 | 33.4 | 1.991 | schematic |
 | comparator_power (resolution.comparator_uw) | <= 2 uW | 1.633 |  |  | schematic |
-| comparator_offset (offset.offset_mv) | <= 4 mV, 3sigma | -3.804 to 3.577 (mean and 3sigma of 30 samples) |  |  | schematic |
+| comparator_offset (offset.offset_mv) | <= 4 mV, 3sigma | -3.702 to 3.689 (mean and 3sigma of 30 samples) |  |  | schematic |
 
-In the system run at tt PV sits at 0.497 V and VLOC at 1.39 V, the loop settles 59.8 us after rst_n's release at a clock of 1.09 MHz, rst_n never falls after its release, and no judged decision is wrong. The efficiency stays below its lossless bound VLOAD / (3 PV) at every corner (80.9% against 90.0% at tt, 80.2% against 88.1% at ss_cold, 76.0% against 89.0% at ff_hot), and the cell delivers 3.33 to 3.53 times the load current. At ff_hot VLOC sits at 1.19 V under 72 uW into VCTL and dips to 0.79 V at the first cycles, and 7.4 uW of gate drive comes from VLOAD. The whole-IP runs took 1.27 to 1.37 s of CPU per simulated microsecond (cpu_s_per_us of the system runs), against the plan's 1.8 s/us for runs on the extracted stage, and the spec group of signoff/alrtripler.toml took 62 minutes of the 94 that .ci/run took in all, against the 60 minutes of the budget (speed in signoff/pending).
+In the system run at tt PV sits at 0.498 V and VLOC at 1.39 V, the loop settles 60.5 us after rst_n's release at a clock of 0.95 MHz, rst_n never falls after its release, and no judged decision is wrong. The efficiency stays below its lossless bound VLOAD / (3 PV) at every corner (81.5% against 89.6% at tt, 80.2% against 88.5% at ss_cold, 78.5% against 88.5% at ff_hot), and the cell delivers 3.33 to 3.42 times the load current. At ff_hot the climber settles at VCTRL 0.315 V (0.91 MHz), below the 0.43 V at which the earlier bottom detector turned it back, VLOC sits at 1.21 V under 67 uW into VCTL and dips to 0.79 V at the first cycles, and 0.37 uW of gate drive comes from VLOAD. The whole-IP runs took 2.17 to 2.32 s of CPU per simulated microsecond (cpu_s_per_us of the system runs), against the plan's 1.8 s/us for runs on the extracted stage, and the spec group of signoff/alrtripler.toml took 88 minutes of the 128 that .ci/run took in all, against the 60 minutes of the budget (speed in signoff/pending). The same system deck on the same cells gave 1.29 s/us at ff_hot and 1.38 s/us at ss_cold when run with two other jobs on the machine (signoff sim, commit 49914b1), so the CPU time per microsecond follows the machine's load.
 
-The tracking run releases the climber at the sweep's fast end, at 82.1% of the sweep's best (1.343 V), and the climber walks VCTRL from 0.850 to 0.453 V in 26 steps with 6 reversals. The six fixed-seed mismatch samples end at 99.02 to 99.87%. On the schematic stage the same seeds, whose draws differ because the device list differs, left one sample of three at 91.5% with VCTRL under the top detector (doc/failures.rst), so the six samples do not bound the yield of that case.
+The tracking run releases the climber at the sweep's fast end, at 82.3% of the sweep's best (1.343 V), and the climber walks VCTRL from 0.850 to 0.432 V in 24 steps with 3 reversals. The six fixed-seed mismatch samples end at 99.76 to 100.00%, with no wrong decision. On the schematic stage, with an earlier front end and other draws, one sample of three stopped at 91.5% with VCTRL under the top detector (doc/failures.rst), so the six samples do not bound the yield of that case.
 
 At 20% AM1 the IP does not start from 0 V (cold_start_low_light, a stretch row, reaches VLOC 0.566 V at tt, 0.163 V at ss_cold and 0.277 V at ff_hot). With the light stepped from 100% to 20% AM1 in the low-light range (runs/lowlight.txt, `make lowlight`), VLOC holds near 1.01 V without a reset, but the stage skips 70 to 90% of its cycles and VLOAD is 0.07 to 0.13 V, because the replica cannot hold VLOC above vloc_low while the stage holds PV near 0.37 V.
 
-Start-up has no dead state at the three largest time steps: the coldstart deck at 5, 10 and 20 ns at each corner (runs/timesteps.md, `make timesteps`, schematic stage, commit 3ef3283) raised VLOC above 1.0 V after 27.2 to 35.2 us with one release of rst_n and no fall. The climber's decisions do not follow the simulator's settings. The system run at reltol 1e-4, chgtol 1e-14 and vntol 1e-6 on the cells of the ci run (runs/system-tt-reltol1e-4.txt, make tight's command, extracted stage, 10.2 s of CPU per us) gave VLOAD 1.3406 V and 80.96% against 1.3406 V and 80.86% at the ci settings, settled in 61.2 against 59.8 us, and judged none of its 6 decisions wrong. The system run with a 5 ns step limit (runs/system-tt-step5n.txt, extracted stage, commit 1cac59c) gave 1.3386 V and 80.36% against 1.3391 V and 80.31% at the usual 10 ns, with the same 18 decisions.
+Start-up has no dead state at the three largest time steps: the coldstart deck at 5, 10 and 20 ns at each corner (runs/timesteps.md, `make timesteps`, schematic stage, commit 3ef3283) raised VLOC above 1.0 V after 27.2 to 35.2 us with one release of rst_n and no fall. Before the bottom detector was changed, the climber's decisions did not follow the simulator's settings, and these two records were not repeated after the change. The system run at reltol 1e-4, chgtol 1e-14 and vntol 1e-6 on the cells of the ci run of 9776cd2 (runs/system-tt-reltol1e-4.txt, make tight's command, extracted stage, 10.2 s of CPU per us) gave VLOAD 1.3406 V and 80.96% against 1.3406 V and 80.86% at the ci settings of that run, settled in 61.2 against 59.8 us, and judged none of its 6 decisions wrong. The system run with a 5 ns step limit (runs/system-tt-step5n.txt, extracted stage, commit 1cac59c) gave 1.3386 V and 80.36% against 1.3391 V and 80.31% at the usual 10 ns, with the same 18 decisions.
 
 The switches S1, S3 and S5 have their sources at PV, and their drivers run from the higher of VLOAD and VLOC. The stage testbench, which holds VLOC at 1.0 V, therefore delivers only 0.523 V at ss_cold (24.2%), while the whole IP, whose replica holds VLOC near 1.39 V, delivers 1.39 V there (doc/failures.rst, Stage held in a low state at ss_cold).
 
