@@ -24,7 +24,7 @@ The figures below come from the run of .ci/run on a clean clone of commit d652d9
 
 The table is written by scripts/results_table.py from that run's build/signoff/alrtripler/spec/values.csv. Each cell holds the worst value at that corner over the conditions and samples that the row judges there. Rows that are not met or not run are listed in signoff/pending with their reasons. In that run every row that was measured is met except frontend_top, the two planted faults were caught, signoff/alrtripler.toml ended SIGNOFF OPEN and signoff/power_stage.toml ended SIGNOFF PASS.
 
-The end detectors are read on a dc sweep of VCTRL in the clockspan testbench, with the bias and the charge pump connected as in the top level, and the lowest clocks of both ranges are taken with VCTRL at the bottom detector's measured trip, which is the lowest VCTRL that the climber can set. The bottom detector compares VCTRL with vbottom, a tap at 0.47 of vref in the bias's divider, and trips at 0.230 to 0.247 V. The top detector trips at 0.782 to 0.864 V. It fails frontend_top at VLOC 1.0 V at tt (0.787 V) and ff_hot (0.782 V), because its trip rises by about 55 mV from VLOC 1.0 to 1.5 V, and it is listed in signoff/pending.
+The end detectors are read on a dc sweep of VCTRL in the clockspan testbench, with the bias and the charge pump connected as in the top level, and the lowest clocks of both ranges are taken with VCTRL at the bottom detector's measured trip, which is the lowest VCTRL that the climber can set. The bottom detector compares VCTRL with vbottom, a tap at 0.47 of vref in the bias's divider, and trips at 0.230 to 0.247 V (schematic). The top detector trips at 0.782 to 0.864 V (schematic). It fails frontend_top at VLOC 1.0 V at tt (0.787 V) and ff_hot (0.782 V), because its trip rises by about 55 mV from VLOC 1.0 to 1.5 V, and it is listed in signoff/pending.
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -101,7 +101,7 @@ The end detectors are read on a dc sweep of VCTRL in the clockspan testbench, wi
 | comparator_power (resolution.comparator_uw) | <= 2 uW | 1.633 |  |  | schematic |
 | comparator_offset (offset.offset_mv) | <= 4 mV, 3sigma | -3.702 to 3.689 (mean and 3sigma of 30 samples) |  |  | schematic |
 
-In the system run at tt PV sits at 0.498 V and VLOC at 1.39 V, the loop settles 60.5 us after rst_n's release at a clock of 0.95 MHz, rst_n never falls after its release, and no judged decision is wrong. The efficiency stays below its lossless bound VLOAD / (3 PV) at every corner (81.5% against 89.6% at tt, 80.2% against 88.5% at ss_cold, 78.5% against 88.5% at ff_hot), and the cell delivers 3.33 to 3.42 times the load current. At ff_hot the climber settles at VCTRL 0.315 V (0.91 MHz), below the 0.43 V at which the earlier bottom detector turned it back, VLOC sits at 1.21 V under 67 uW into VCTL and dips to 0.79 V at the first cycles, and 0.37 uW of gate drive comes from VLOAD. The whole-IP runs took 2.17 to 2.32 s of CPU per simulated microsecond (cpu_s_per_us of the system runs), against the plan's 1.8 s/us for runs on the extracted stage, and the spec group of signoff/alrtripler.toml took 88 minutes of the 128 that .ci/run took in all, against the 60 minutes of the budget (speed in signoff/pending). The same system deck on the same cells gave 1.29 s/us at ff_hot and 1.38 s/us at ss_cold when run with two other jobs on the machine (signoff sim, commit 49914b1), so the CPU time per microsecond follows the machine's load.
+In the system run at tt PV sits at 0.498 V and VLOC at 1.39 V, the loop settles 60.5 us after rst_n's release at a clock of 0.95 MHz, rst_n never falls after its release, and no judged decision is wrong. The efficiency stays below its lossless bound VLOAD / (3 PV) at every corner (81.5% against 89.6% at tt, 80.2% against 88.5% at ss_cold, 78.5% against 88.5% at ff_hot), and the cell delivers 3.33 to 3.42 times the load current. At ff_hot the climber settles at VCTRL 0.315 V (0.91 MHz), below the 0.43 V at which the earlier bottom detector turned it back, VLOC sits at 1.21 V under 67 uW into VCTL and dips to 0.79 V at the first cycles, and 0.37 uW of gate drive comes from VLOAD. The whole-IP runs took 2.17 to 2.32 s of CPU per simulated microsecond (cpu_s_per_us of the system runs), against the plan's 1.8 s/us for runs on the extracted stage, and the spec group of signoff/alrtripler.toml took 88 minutes of the 128 that .ci/run took in all, against the 60 minutes of the budget (speed in signoff/pending). The same system deck on the same cells gave 1.29 s/us at ff_hot and 1.38 s/us at ss_cold when run with two other jobs on the machine (signoff sim, commit 49914b1, extracted stage), so the CPU time per microsecond follows the machine's load.
 
 The tracking run releases the climber at the sweep's fast end, at 82.3% of the sweep's best (1.343 V), and the climber walks VCTRL from 0.850 to 0.432 V in 24 steps with 3 reversals. The six fixed-seed mismatch samples end at 99.76 to 100.00%, with no wrong decision. On the schematic stage, with an earlier front end and other draws, one sample of three stopped at 91.5% with VCTRL under the top detector (doc/failures.rst), so the six samples do not bound the yield of that case.
 
