@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Power-stage testbench with and without bottom-plate charge reuse.
 
-The second run uses a copy of the cells in which the reuse switches are held open."""
+The second run uses a copy of the cells in which the reuse switches are held open. The two runs go
+side by side, each in a folder of its own."""
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import os
 import re
 import subprocess
@@ -46,10 +48,16 @@ def main(argv=None):
         if not netlist:
             raise MeasureError("SIGNOFF_NETLIST is not set")
         parameters = {"sun": os.environ.get("SIGNOFF_SUN", "1.0"), "vdd": os.environ.get("SIGNOFF_VDD", "1.2")}
-        spiceinit(folder)
         deck = bench_deck(ROOT / "benches" / "stage.spice", parameters, netlist)
-        figures = {key: value for key, value in run(folder, "stage", deck, args.minutes).items() if key in WANTED}
-        plain = run(folder, "stage_noreuse", without_reuse(deck), args.minutes)
+        plain_folder = folder / "noreuse"
+        plain_folder.mkdir(exist_ok=True)
+        for place in (folder, plain_folder):
+            spiceinit(place)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            with_reuse = pool.submit(run, folder, "stage", deck, args.minutes)
+            without = pool.submit(run, plain_folder, "stage_noreuse", without_reuse(deck), args.minutes)
+            figures = {key: value for key, value in with_reuse.result().items() if key in WANTED}
+            plain = without.result()
         figures["vload_noreuse_v"] = plain["vload_v"]
         figures["efficiency_noreuse_pct"] = plain["efficiency_pct"]
         figures["reuse_gain_pct"] = figures["efficiency_pct"] - plain["efficiency_pct"]
