@@ -911,6 +911,23 @@ def check_stage_lvs(gds, netlist):
     return matched
 
 
+def ordered_capacitors(text):
+    """The capacitor lines sorted by their nets and value and numbered afresh.
+
+    Magic writes them in an order that changes from one extraction to the next, and the order of the
+    equations moves the whole-IP climber's path near its flat maximum."""
+    lines = text.split("\n")
+    places = [index for index, line in enumerate(lines) if re.match(r"C\S* \S+ \S+ \S+", line)]
+    if not places:
+        return text
+    if places != list(range(places[0], places[0] + len(places))):
+        sys.exit("the extracted stage's capacitor lines are not in one block")
+    capacitors = sorted((line.split(" ", 1)[1] for line in (lines[index] for index in places)),
+                        key=lambda rest: (rest.split()[:2], rest))
+    lines[places[0]:places[-1] + 1] = [f"C{number} {rest}" for number, rest in enumerate(capacitors)]
+    return "\n".join(lines)
+
+
 def extract_stage(gds, netlist):
     """Capacitance-only extraction of the whole stage, parallel units merged, in the schematic's port order."""
     folder = gds.parent / "extract" / TOP
@@ -926,6 +943,7 @@ def extract_stage(gds, netlist):
     text = re.sub(rf"^\.ends {TOP}_flat", f".ends {TOP}", text, flags=re.M | re.I)
     text = joined_resistors(text, ports)
     text = probed_names(text, netlist[TOP])
+    text = ordered_capacitors(text)
     out = gds.parent / f"{TOP}_extracted.spice"
     out.write_text(text)
     devices = len(re.findall(r"^X", text, re.M))

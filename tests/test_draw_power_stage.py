@@ -175,3 +175,15 @@ def test_probed_resistor_missing_from_the_extraction_fails(monkeypatch, tmp_path
     top = draw.read_netlist(tmp_path / "stage_small.spice")["stage_small"]
     with pytest.raises(SystemExit, match="0 extracted devices"):
         draw.probed_names("X1 a_5# a vss sky130_fd_pr__res_high_po w=10 l=3\n", top)
+
+
+def test_capacitors_sorted_whatever_order_magic_writes():
+    first = ".subckt s a b\nX0 a b x\nC0 b a 2f\nC1 a vss 1f $ **FLOATING\nC2 a b 3f\n.ends\n"
+    second = ".subckt s a b\nX0 a b x\nC0 a b 3f\nC1 b a 2f\nC2 a vss 1f $ **FLOATING\n.ends\n"
+    assert draw.ordered_capacitors(first) == draw.ordered_capacitors(second)
+    assert draw.ordered_capacitors(first).splitlines()[2:5] == ["C0 a b 3f", "C1 a vss 1f $ **FLOATING", "C2 b a 2f"]
+
+
+def test_capacitors_in_two_blocks_fail():
+    with pytest.raises(SystemExit):
+        draw.ordered_capacitors("C0 a b 1f\nX0 a b x\nC1 a b 2f\n")
