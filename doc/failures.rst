@@ -235,6 +235,12 @@ Tracking runs timed out with the release at the fast end
 Whole-IP runs spent their time in the transistors
    On the system testbench at tt from 0 V to 80 us (one ngspice thread), 76% of the CPU time went into the device loads, 12% into KLU factorisation and 4% into the solves. The Icarus co-simulation took 0.03% and exchanged 142 clock events and at most five other events per port in 50 us. Each time point took 7.3 Newton iterations and a third of the points were rejected for truncation error. None reached the iteration limit, since itl4=30 gave the same run bit for bit. About 31% of the points fall within 150 ns of an edge of the start-up oscillator that keeps clocking the replica, and the rest around the stage's phases. A largest step of 5, 20 or 2.5 ns in place of 10 ns changed the Newton iterations by -9%, +7% and +7%, so the step limit stays at 10 ns. With trtol at 14 in place of 7 the iterations fell by 42% at tt and 35% at ss_cold, every comparator decision and clock edge stayed, and VLOAD, VLOC and the cell current over the last 20 us moved by at most 0.13%. On the light-load testbench (0 to 100 us at tt) the iterations fell by 26% and the maxima and end averages moved by at most 0.45%. The whole-IP testbenches now set xtrtol=14. The system run still does not meet the 1.2 s/us budget (2.1 to 2.9 s/us on the probe).
 
+Ci past its two-hour limit
+   .ci/run on a clean clone of d652d9f took 128 minutes, and the same commit's ci elsewhere did not finish inside 120. The configurations ran one after the other: signoff/alrtripler.toml took 104 minutes (spec 88, faults 16) and signoff/power_stage.toml 18 more. In a run of signoff/alrtripler.toml on the tree of 966e525 with its processes logged every 15 s, signoff's own extraction of the drawn core held one core for 7.5 minutes before the first simulation and about 7 minutes again in the faults while the other cores stood idle, and the seven tracking runs took 286 of the 610 CPU-minutes of simulation (about 4 s of CPU per simulated us with eight jobs, against 2.5 s/us for the system runs). Mismatch samples 5 and 6 started only when the system runs ended, at 36 minutes, and ended at 71. The two configurations now run side by side, so that the drawn core's one-core checks overlap the whole-IP runs, the stage testbench runs its decks with and without reuse side by side, and the tests run beside the drawing. .ci/run on a clean clone of 382299a then took 91 minutes (spec 75, faults 11, power_stage beside them in 22). A shorter sweep for the mismatch samples, three points about the best and the fast end, was tried on copies of the samples' decks that had lost their co-simulation link, so it was not shown to work and was not kept.
+
+Settling at ss_cold followed Magic's capacitor order
+   In that run settle_time at ss_cold read 472.9 us against at most 400 us, while two earlier runs of the same cells had read 247.2 and 245.9 us. The extractions differed only in the order of their 310 capacitor lines, which Magic writes differently each time; the order of the equations changes the rounding, and near the flat maximum at ss_cold that moves the climber's path (VLOAD 1.3754 against 1.3885 V, efficiency 77.7 against 80.2%, no wrong decision in either). The capacitor lines are now sorted by their nets, so every build gives the same netlist and the same run; on the sorted extraction the system deck settles in 246.0 us at ss_cold (wholeip.py system-run on the cells of the ci run of 382299a with the capacitors sorted). The spread shows that the ss_cold settling figure is met on some equation orders and not on others (settle_ss_cold_order in signoff/pending).
+
 Stage start at ss_cold moved by a clock cycle
    At ss_cold the stage started 0.65 us earlier with trtol 10 and 1.1 us earlier with trtol 14 (VLOAD passing 0.5 V at 35.8 and 35.3 us against 36.4 us), so the 40 to 60 us averages of VLOAD and the cell current moved by up to 1.4%. A run with the tighter 2.5 ns step limit moved them by 1.0% and started the stage at 35.6 us, so the start-up instant at ss_cold is known only to about a microsecond at the whole-IP tolerances. The settled figures and the reset release (within 31 ns) are not affected.
 

@@ -101,7 +101,7 @@ The end detectors are read on a dc sweep of VCTRL in the clockspan testbench, wi
 | comparator_power (resolution.comparator_uw) | <= 2 uW | 1.633 |  |  | schematic |
 | comparator_offset (offset.offset_mv) | <= 4 mV, 3sigma | -3.702 to 3.689 (mean and 3sigma of 30 samples) |  |  | schematic |
 
-In the system run at tt PV sits at 0.498 V and VLOC at 1.39 V, the loop settles 60.5 us after rst_n's release at a clock of 0.95 MHz, rst_n never falls after its release, and no judged decision is wrong. The efficiency stays below its lossless bound VLOAD / (3 PV) at every corner (81.5% against 89.6% at tt, 80.2% against 88.5% at ss_cold, 78.5% against 88.5% at ff_hot), and the cell delivers 3.33 to 3.42 times the load current. At ff_hot the climber settles at VCTRL 0.315 V (0.91 MHz), below the 0.43 V at which the earlier bottom detector turned it back, VLOC sits at 1.21 V under 67 uW into VCTL and dips to 0.79 V at the first cycles, and 0.37 uW of gate drive comes from VLOAD. The whole-IP runs took 2.17 to 2.32 s of CPU per simulated microsecond (cpu_s_per_us of the system runs), against the plan's 1.8 s/us for runs on the extracted stage, and the spec group of signoff/alrtripler.toml took 88 minutes of the 128 that .ci/run took in all, against the 60 minutes of the budget (speed in signoff/pending). The same system deck on the same cells gave 1.29 s/us at ff_hot and 1.38 s/us at ss_cold when run with two other jobs on the machine (signoff sim, commit 49914b1, extracted stage), so the CPU time per microsecond follows the machine's load.
+In the system run at tt PV sits at 0.498 V and VLOC at 1.39 V, the loop settles 60.5 us after rst_n's release at a clock of 0.95 MHz, rst_n never falls after its release, and no judged decision is wrong. The efficiency stays below its lossless bound VLOAD / (3 PV) at every corner (81.5% against 89.6% at tt, 80.2% against 88.5% at ss_cold, 78.5% against 88.5% at ff_hot), and the cell delivers 3.33 to 3.42 times the load current. At ff_hot the climber settles at VCTRL 0.315 V (0.91 MHz), below the 0.43 V at which the earlier bottom detector turned it back, VLOC sits at 1.21 V under 67 uW into VCTL and dips to 0.79 V at the first cycles, and 0.37 uW of gate drive comes from VLOAD. The whole-IP runs took 2.17 to 2.32 s of CPU per simulated microsecond (cpu_s_per_us of the system runs), against the plan's 1.8 s/us for runs on the extracted stage. In .ci/run on a clean clone of 382299a, which runs the two configurations side by side, they took 1.80 to 2.07 s/us, the spec group of signoff/alrtripler.toml took 75 minutes and the whole run 91, against the 60 minutes of the budget (speed in signoff/pending). In that run settle_time at ss_cold read 472.9 us, over its 400 us, on an extraction whose capacitor lines Magic had written in another order; the extraction's capacitors are now sorted, so that every build gives the same netlist, and the system deck on the sorted extraction settles in 59.1 us at tt, 246.0 us at ss_cold and 173.3 us at ff_hot with no wrong decision (wholeip.py system-run on the cells of that run with the capacitors sorted, extracted stage; doc/failures.rst, Settling at ss_cold followed Magic's capacitor order, and settle_ss_cold_order in signoff/pending).
 
 The tracking run releases the climber at the sweep's fast end, at 82.3% of the sweep's best (1.343 V), and the climber walks VCTRL from 0.850 to 0.432 V in 24 steps with 3 reversals. The six fixed-seed mismatch samples end at 99.76 to 100.00%, with no wrong decision. On the schematic stage, with an earlier front end and other draws, one sample of three stopped at 91.5% with VCTRL under the top detector (doc/failures.rst), so the six samples do not bound the yield of that case.
 
@@ -126,7 +126,7 @@ make system
 make test
 ```
 
-signoff is a tool that the project needs (it is installed on the machine, not in the repository). `make signoff` runs `signoff run signoff/alrtripler.toml`, whole. signoff/power_stage.toml, of kind analog, judges the drawn core alone by DRC, LVS, extraction and the stage_charge_ratio row, on a testbench (benches/stage_drawn.spice) that includes the level above. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending. .ci/run installs what it uses, builds from source, runs the tests, the layout checks and the sign-off, and prints signoff/pending.
+signoff is a tool that the project needs (it is installed on the machine, not in the repository). `make signoff` runs `signoff run signoff/alrtripler.toml`, whole. signoff/power_stage.toml, of kind analog, judges the drawn core alone by DRC, LVS, extraction and the stage_charge_ratio row, on a testbench (benches/stage_drawn.spice) that includes the level above. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending. .ci/run installs what it uses, builds from source, runs the tests beside the drawing of the stage, the layout checks, and the sign-off of both configurations side by side, and prints signoff/pending.
 
 | Target | What it does |
 |---|---|
