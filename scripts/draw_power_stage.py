@@ -922,8 +922,7 @@ def ordered_capacitors(text):
         return text
     if places != list(range(places[0], places[0] + len(places))):
         sys.exit("the extracted stage's capacitor lines are not in one block")
-    capacitors = sorted((line.split(" ", 1)[1] for line in (lines[index] for index in places)),
-                        key=lambda rest: (rest.split()[:2], rest))
+    capacitors = sorted((lines[index].split(" ", 1)[1] for index in places), key=lambda rest: (rest.split()[:2], rest))
     lines[places[0]:places[-1] + 1] = [f"C{number} {rest}" for number, rest in enumerate(capacitors)]
     return "\n".join(lines)
 
